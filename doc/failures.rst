@@ -1,0 +1,95 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and
+corner that showed them.
+
+MI-DDTA, DDA half
+-----------------
+
+MIGD gates fell to 0.38 V
+   Cut-off pseudo-resistors are about 1 TOhm at tt and 50 TOhm at slow_cold, and the gate tunnelling of
+   the input pair (about 0.4 pA) pulled the gates away from vcm. Fixed with gate-biased long PMOS
+   pseudo-resistors driven from a replica diode on ref, 0.8 to 6.6 GOhm over the corners.
+
+No headroom in the plain flipped-voltage follower at fast_hot
+   With the gates at 0.55 V the follower left saturation, and its long shunt device held the local loop
+   near 8 MHz. Fixed with a folded follower whose short PMOS feedback device pushes into the common
+   source.
+
+NMOS mirrors 25% high
+   At L = 1 um, DIBL between the 0.25 V diode and the 0.5 V copies raised the copies. Fixed with L = 4 um
+   bias units and a separate reference diode for the class-AB NMOS.
+
+R_MOS of the class-AB stage only 12 to 160 MOhm at fast_hot
+   The long NMOS has a lower threshold than its short replica and conducts near VGS = 0 at 85 C. Fixed
+   with L = 160 um and a replica current of 0.08 ib.
+
+Class-AB gate 19 mV high after reset release
+   During the supply ramp the coupling capacitor pushed about 60 nA through the closed reset switch into
+   the 75 nA reference diode. Fixed by releasing that switch about 1 us after rst falls.
+
+Loop bench gave ragged phase
+   A 1e6 H, 1 F loop break produced ragged AC data at fast_hot, and the operating point failed at
+   slow_cold. Fixed with 1e5 H and 1 mF, a sweep from 10 kHz and itl1 = 1000.
+
+reltol = 1e-4 fails the slow_cold operating point
+   ngspice then falls back silently to a transient operating point 47 mV away. The operating-point
+   benches keep the default reltol.
+
+MIGD pseudo-resistors rectified the signal
+   A gate-biased PMOS conducts exponentially more in one direction, so two antiphase 86 mV inputs moved
+   the gate DC by 37 mV, about 120 mV at w (a long transient of one gate node with its three
+   capacitors). Fixed by splitting each pseudo-resistor into two halves whose wells and gates ride on
+   their midpoint, which makes the element odd. A residual shift of 2.3 mV at fast_hot remains with
+   the tone on yp1 and fb in phase.
+
+MI-DDTA, TA half
+----------------
+
+Five-transistor OTA had no room at o
+   With o at vcm - 100 mV the input pair's drain-source voltage was about 60 mV. Fixed with the
+   symmetric mirror OTA of the reference design.
+
+Tail ratio about half the nominal
+   The narrow-width threshold shift between a 14 um diode and 2 to 4 um tails. Fixed by building every
+   mirror from identical units.
+
+Tail ratio drifting 20% over iset
+   The diode's and the tails' drain voltages moved in opposite directions (DIBL). Fixed with a
+   self-cascode tail mirror with 8 um long lower devices.
+
+gm droop of 4 to 6% from 1.8 to 7.2 uA
+   Mirror gain and drain loading in moderate inversion. A 1.5-square rppd in the diode's source cancels
+   it at tt and leaves -2.7% at fast_hot and +0.9% at slow_cold.
+
+Lag of 0.04 to 0.09 rad at 250 kHz
+   The large mirror devices. A 290 fF capacitor from w to o cancels it, and tracks iset because gm times
+   the mirror time constant is nearly constant.
+
+gm Ro of only 36
+   The lower device of the NMOS self-cascode stayed in triode with a square ratio of 8. Fixed with a
+   ratio of 64 and longer devices (gm Ro 440 at tt).
+
+Compression of 0.7 to 1.1% at 86 mV
+   The centre pair of the multi-tanh triplet carried 3/4 of the outer weight. Fixed with 5/7.
+
+Benches and logic
+-----------------
+
+TA bench read a 5.7% compression that was not there
+   With rst tied low the operating point of the floating MIGD gates failed, and the transient
+   operating point that ngspice falls back to left the class-AB gate 0.2 V high, so w sat 54 mV off.
+   The ta_gm bench now holds rst through the operating point and releases it at a zero crossing of the
+   tone (released at the tone's peak, it stored 27 mV on a gate instead).
+
+Ring-down crossings doubled at the clock edges
+   The comparator's clock kept running after the tone stopped, and its kickback (about 2 mV on bp)
+   landed exactly on the zero crossings of the ring-down, which gave 301 kHz for a 251 kHz pole. The
+   cal bench now stops the clock with the tone, and the measurement takes each crossing with
+   hysteresis.
+
+The FSM counted two clock edges for one
+   An adc_bridge with in_low below in_high passes the clock through X, and Verilog takes both 0 to X and
+   X to 1 as posedges, so DONE came at 230 us instead of 276 us. Every input bridge now has one
+   threshold (0.45 V).

@@ -1,0 +1,81 @@
+# Digshade
+
+Digshade is a 250 kHz low-IF channel-select bandpass for a sub-GHz narrowband IoT receiver on IHP SG13G2.
+It is a voltage-mode shadow filter of four multiple-input differential difference transconductance
+amplifiers (MI-DDTA) after "Shadow Filters Using Multiple-Input Differential Difference Transconductance
+Amplifiers" (Kumngern, Khateb, Kulej, Sensors 2023, section 2.2, second filter). After reset it tunes its
+own centre frequency against a 250 kHz reference tone, so every die lands within 3% of 250 kHz with no
+tester. It runs from one 0.9 to 1.1 V supply (1.0 V nominal) over -20 to 85 C.
+
+```
+                   a1[2:0] (through the FSM)   a2[2:0]
+                      |                          |
+ ibias --> [bias] -> [adac3] --iset3--+         [adac3] --iset4--+
+             | ib1..ib4               |                          |
+             |          +-------------v------ shadow_bpf --------v----------+
+ vin --------|--------->|  DDTA1 --o--> bp1 on C1 --> DDTA2 --o--> lp1 on C2 |--> bp (DDTA2 w)
+ vcm --------|--------->|  DDTA3 --o--+                DDTA4 --o--+          |--> lp (DDTA4 w)
+ rst_n ------|--------->|             +---> vr on R1 to vcm <-----+          |--> hp (DDTA1 w)
+             |          +------^-----------------^---------------------------+
+             +--> [dac6] -iset1+-------iset2-----+                 | bp
+                    ^ d[5:0], rnd                                  v
+                    |                                     [cmp: hold + StrongARM] <-- clk
+              [digshade_cal] <------------------ q ------------------+
+               clk, rst_n --> done, code[5:0], a1[2:0]
+```
+
+DDTA1 and DDTA2 with the grounded capacitors C1 and C2 form the biquad. DDTA3 and DDTA4 drive the
+rppd resistor R1 and give the shadow gains A1 = gm3 R1 and A2 = gm4 R1, so that
+
+    w0 = sqrt(1 - A2) sqrt(gm1 gm2 / (C1 C2)),   Q = sqrt(1 - A2) / (1 - A1) sqrt(gm2 C1 / (gm1 C2)).
+
+A 6-bit binary PMOS current-steering DAC scales the ISET of DDTA1 and DDTA2 together, so gm2/gm1 and Q
+stay put while f0 moves. A1 and A2 are 3-bit pin codes (0.05 and 0.025 per step).
+
+## Calibration
+
+The bench (or the receiver) feeds a 250 kHz tone of 40 mVpp through 1 kOhm into vin, with a clock whose
+rising edge sits on the tone's rising zero crossing. At f0 the bandpass output bp is in phase with its
+input. The SAR FSM tries each DAC bit MSB first, waits ten reference periods for the biquad to settle, and
+keeps the bit when the majority of the comparator's last three decisions says f0 is still below the tone.
+After the LSB it switches on the half-unit cell `rnd`, which centres the one-LSB residual, and raises DONE
+about 246 us after reset release.
+
+The comparator does not compare bp with mid-rail. It holds bp on a MIM capacitor at each falling clock
+edge and compares the live bp with that held value at the next rising edge. The difference is
+2 A sin(phi), twice the signal of a mid-rail comparison, and any DC at bp cancels. This matters because
+bp's DC is vcm less TA2's input offset (1 to 2 mV sigma), which against mid-rail alone would cost about
+2.5% of f0 at a tone the TAs can take linearly.
+
+While rst_n is low, switches in each MI-DDTA tie the class-AB gates to their bias, the MIGD gates to their
+return and the integrator nodes to vcm, so that the filter starts at its operating point instead of
+waiting for pseudo-resistors with time constants of milliseconds.
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh machine of the project's kind (Debian with ngspice 45, xschem,
+Icarus Verilog 13 and the IHP SG13G2 kit under `PDK_ROOT`):
+
+    make cal     # calibration at typical: prints f0, the final code and the DONE time
+    make test    # what CI runs: build, the project's own tests, `signoff run`, the pending list
+
+`make sim BENCH=filter CORNER=slow_cold` runs one bench at one corner while designing.
+
+The project needs `signoff`, the sign-off command installed on the machine, which judges every bench
+against the specification's locked limits over corners and mismatch. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending` with its reason.
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells: ddta, dac6, adac3, bias, cmp |
+| netlist/ | shadow_bpf and digshade, hand-written SPICE above the leaf cells |
+| rtl/ | the calibration FSM and its d_cosim view |
+| bench/ | ngspice benches and the measurement scripts they call |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement scripts (tests/cases for inputs written here) |
+| doc/ | design review, design failures |
