@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 FSM_VVP := $(BUILD)/rtl/digshade_cal
 CONFIG := signoff/digshade.toml
 
-.PHONY: all netlists rtl cal sim test unit signoff review clean
+.PHONY: all netlists schematics rtl cal sim test unit signoff review clean
 
 all: netlists rtl
 
@@ -26,6 +26,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# bias, dac6, adac3 and cmp are typed out from their design netlists in xschem/src
+GENERATED := bias dac6 adac3 cmp
+PORTS_bias := ibias=in,ib1=out,ib2=out,ib3=out,ib4=out,idac=out,ia1=out,ia2=out,vdd=io,vss=io
+PORTS_dac6 := d0=in,d1=in,d2=in,d3=in,d4=in,d5=in,rnd=in,iref=in,iset1=out,iset2=out,vdd=io,vss=io
+PORTS_adac3 := c0=in,c1=in,c2=in,iref=in,iout=out,vdd=io,vss=io
+PORTS_cmp := clk=in,bp=in,q=out,vdd=io,vss=io
+schematics:
+	$(foreach cell,$(GENERATED),$(PYTHON) xschem/gen_sch.py xschem/src/$(cell).cir xschem/$(cell).sch '$(PORTS_$(cell))' &&) true
 
 rtl: $(FSM_VVP)
 

@@ -55,7 +55,7 @@ cbp    bp  0  0.5p
 clp    lp  0  0.5p
 chp    hp  0  0.5p
 
-.options method=gear reltol=1e-4
+.options method=gear
 .save v(bp) v(vdd) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(rnd) i(vsup)
 
 .control

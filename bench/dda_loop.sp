@@ -38,6 +38,12 @@ cb3 fb3 inj 1m
 * the default iteration limit stops the op at slow_cold
 .option itl1=1000 itl6=500
 
+* starting guesses only: the MIGD gates sit only on GOhm pseudo-resistors, and without a hint the
+* op fails at slow_cold
+.nodeset v(xdut1.dda_g1)={vdd/2} v(xdut1.dda_g2)={vdd/2} v(w1)={vdd/2} v(fb1)={vdd/2} v(xdut1.dda_g7)=0.3
+.nodeset v(xdut2.dda_g1)={vdd/2} v(xdut2.dda_g2)={vdd/2} v(w2)={vdd/2} v(fb2)={vdd/2} v(xdut2.dda_g7)=0.3
+.nodeset v(xdut3.dda_g1)={vdd/2} v(xdut3.dda_g2)={vdd/2} v(w3)={vdd/2} v(fb3)={vdd/2} v(xdut3.dda_g7)=0.3
+
 .control
 op
 ac dec 50 10k 1g

@@ -40,10 +40,30 @@ cbp    bp  0  0.5p
 clp    lp  0  0.5p
 chp    hp  0  0.5p
 
+* starting guesses only: the MIGD gates sit only on GOhm pseudo-resistors, and without a hint the
+* op can fail at the corners
+.nodeset v(xdut.xfilter.xddta1.dda_g1)={vdd/2} v(xdut.xfilter.xddta1.dda_g2)={vdd/2} v(xdut.xfilter.xddta1.dda_g7)=0.3
+.nodeset v(xdut.xfilter.xddta2.dda_g1)={vdd/2} v(xdut.xfilter.xddta2.dda_g2)={vdd/2} v(xdut.xfilter.xddta2.dda_g7)=0.3
+.nodeset v(xdut.xfilter.xddta3.dda_g1)={vdd/2} v(xdut.xfilter.xddta3.dda_g2)={vdd/2} v(xdut.xfilter.xddta3.dda_g7)=0.3
+.nodeset v(xdut.xfilter.xddta4.dda_g1)={vdd/2} v(xdut.xfilter.xddta4.dda_g2)={vdd/2} v(xdut.xfilter.xddta4.dda_g7)=0.3
+.nodeset v(hp)={vdd/2} v(bp)={vdd/2} v(lp)={vdd/2} v(xdut.xfilter.w3)={vdd/2}
+.nodeset v(xdut.xfilter.bp1)={vdd/2} v(xdut.xfilter.lp1)={vdd/2} v(xdut.xfilter.vr)={vdd/2}
+
 .control
 op
 let high = v(vdd)
 set high = "$&high"
+
+* where the DC settles for good: the operating point is the state that the pseudo-resistors reach
+* after milliseconds, so an offset that walks a node towards a rail shows here
+let offsets = vector(5)
+let offsets[0] = abs(v(hp) - v(vcm))
+let offsets[1] = abs(v(bp) - v(vcm))
+let offsets[2] = abs(v(lp) - v(vcm))
+let offsets[3] = abs(v(xdut.xfilter.bp1) - v(vcm))
+let offsets[4] = abs(v(xdut.xfilter.lp1) - v(vcm))
+let dc_offset_mv = 1e3 * vecmax(offsets)
+echo "dc_offset_mv = $&dc_offset_mv"
 
 * successive approximation on the phase of bp at 250 kHz, as the calibration decides;
 * the search state lives in shell variables because each ac run opens a new plot

@@ -83,66 +83,66 @@ C {lab_pin.sym} 890 330 0 1 {name=l42 lab=dda_pb}
 C {lab_pin.sym} 850 300 0 0 {name=l43 lab=dda_pb}
 C {lab_pin.sym} 890 300 0 1 {name=l44 lab=vdd}
 T {PMOS unit diode, 0.25 ib} 810 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1230 300 0 0 {name=C1 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1230 300 0 0 {name=C1 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1230 270 0 1 {name=l45 lab=dda_g1}
 C {lab_pin.sym} 1230 330 0 1 {name=l46 lab=yp1}
-T {0.4 pF, with the 0.1 pF midpoint pair C_G stays 0.5 pF} 1170 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 300 0 0 {name=M12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 pF C_G, alpha about 0.31} 1170 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 300 0 0 {name=M12 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1610 270 0 1 {name=l47 lab=yp1}
-C {lab_pin.sym} 1610 330 0 1 {name=l48 lab=dda_mid1}
-C {lab_pin.sym} 1570 300 0 0 {name=l49 lab=dda_pg1}
-C {lab_pin.sym} 1610 300 0 1 {name=l50 lab=dda_mid1}
-T {outer half of the odd pseudo-resistor, gate and well ride the midpoint} 1530 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 300 0 0 {name=C2 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1610 330 0 1 {name=l48 lab=dda_g1}
+C {lab_pin.sym} 1570 300 0 0 {name=l49 lab=dda_vpr}
+C {lab_pin.sym} 1610 300 0 1 {name=l50 lab=ref}
+T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 1530 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 300 0 0 {name=C2 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 270 0 1 {name=l51 lab=dda_g1}
 C {lab_pin.sym} 1950 330 0 1 {name=l52 lab=yp2}
-T {0.4 pF, with the 0.1 pF midpoint pair C_G stays 0.5 pF} 1890 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2310 300 0 0 {name=M13 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 pF C_G, alpha about 0.31} 1890 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2310 300 0 0 {name=M13 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2330 270 0 1 {name=l53 lab=yp2}
-C {lab_pin.sym} 2330 330 0 1 {name=l54 lab=dda_mid2}
-C {lab_pin.sym} 2290 300 0 0 {name=l55 lab=dda_pg2}
-C {lab_pin.sym} 2330 300 0 1 {name=l56 lab=dda_mid2}
-T {outer half of the odd pseudo-resistor, gate and well ride the midpoint} 2250 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2670 300 0 0 {name=C3 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 2330 330 0 1 {name=l54 lab=dda_g1}
+C {lab_pin.sym} 2290 300 0 0 {name=l55 lab=dda_vpr}
+C {lab_pin.sym} 2330 300 0 1 {name=l56 lab=ref}
+T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 2250 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2670 300 0 0 {name=C3 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 2670 270 0 1 {name=l57 lab=dda_g1}
 C {lab_pin.sym} 2670 330 0 1 {name=l58 lab=ref}
-T {0.4 pF, with the 0.1 pF midpoint pair C_G stays 0.5 pF} 2610 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 600 0 0 {name=M14 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 pF C_G, alpha about 0.31} 2610 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 600 0 0 {name=M14 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 570 0 1 {name=l59 lab=ref}
-C {lab_pin.sym} 170 630 0 1 {name=l60 lab=dda_mid3}
-C {lab_pin.sym} 130 600 0 0 {name=l61 lab=dda_pg3}
-C {lab_pin.sym} 170 600 0 1 {name=l62 lab=dda_mid3}
-T {outer half of the odd pseudo-resistor, gate and well ride the midpoint} 90 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 510 600 0 0 {name=C4 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 170 630 0 1 {name=l60 lab=dda_g1}
+C {lab_pin.sym} 130 600 0 0 {name=l61 lab=dda_vpr}
+C {lab_pin.sym} 170 600 0 1 {name=l62 lab=ref}
+T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 90 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 510 600 0 0 {name=C4 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 510 570 0 1 {name=l63 lab=dda_g2}
 C {lab_pin.sym} 510 630 0 1 {name=l64 lab=yn1}
-T {0.4 pF, with the 0.1 pF midpoint pair C_G stays 0.5 pF} 450 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 600 0 0 {name=M15 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 pF C_G, alpha about 0.31} 450 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 600 0 0 {name=M15 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 890 570 0 1 {name=l65 lab=yn1}
-C {lab_pin.sym} 890 630 0 1 {name=l66 lab=dda_mid4}
-C {lab_pin.sym} 850 600 0 0 {name=l67 lab=dda_pg4}
-C {lab_pin.sym} 890 600 0 1 {name=l68 lab=dda_mid4}
-T {outer half of the odd pseudo-resistor, gate and well ride the midpoint} 810 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1230 600 0 0 {name=C5 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 890 630 0 1 {name=l66 lab=dda_g2}
+C {lab_pin.sym} 850 600 0 0 {name=l67 lab=dda_vpr}
+C {lab_pin.sym} 890 600 0 1 {name=l68 lab=ref}
+T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 810 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 600 0 0 {name=C5 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1230 570 0 1 {name=l69 lab=dda_g2}
 C {lab_pin.sym} 1230 630 0 1 {name=l70 lab=yn2}
-T {0.4 pF, with the 0.1 pF midpoint pair C_G stays 0.5 pF} 1170 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 600 0 0 {name=M16 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 pF C_G, alpha about 0.31} 1170 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 600 0 0 {name=M16 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1610 570 0 1 {name=l71 lab=yn2}
-C {lab_pin.sym} 1610 630 0 1 {name=l72 lab=dda_mid5}
-C {lab_pin.sym} 1570 600 0 0 {name=l73 lab=dda_pg5}
-C {lab_pin.sym} 1610 600 0 1 {name=l74 lab=dda_mid5}
-T {outer half of the odd pseudo-resistor, gate and well ride the midpoint} 1530 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 600 0 0 {name=C6 model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1610 630 0 1 {name=l72 lab=dda_g2}
+C {lab_pin.sym} 1570 600 0 0 {name=l73 lab=dda_vpr}
+C {lab_pin.sym} 1610 600 0 1 {name=l74 lab=ref}
+T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 1530 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 600 0 0 {name=C6 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1950 570 0 1 {name=l75 lab=dda_g2}
 C {lab_pin.sym} 1950 630 0 1 {name=l76 lab=fb}
-T {0.4 pF, with the 0.1 pF midpoint pair C_G stays 0.5 pF} 1890 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2310 600 0 0 {name=M17 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5 pF C_G, alpha about 0.31} 1890 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2310 600 0 0 {name=M17 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2330 570 0 1 {name=l77 lab=fb}
-C {lab_pin.sym} 2330 630 0 1 {name=l78 lab=dda_mid6}
-C {lab_pin.sym} 2290 600 0 0 {name=l79 lab=dda_pg6}
-C {lab_pin.sym} 2330 600 0 1 {name=l80 lab=dda_mid6}
-T {outer half of the odd pseudo-resistor, gate and well ride the midpoint} 2250 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2330 630 0 1 {name=l78 lab=dda_g2}
+C {lab_pin.sym} 2290 600 0 0 {name=l79 lab=dda_vpr}
+C {lab_pin.sym} 2330 600 0 1 {name=l80 lab=ref}
+T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 2250 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2670 600 0 0 {name=M18 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2690 570 0 1 {name=l81 lab=ref}
 C {lab_pin.sym} 2690 630 0 1 {name=l82 lab=dda_vpr}
@@ -194,9 +194,9 @@ T {51 kOhm, puts the Cc zero in the left half plane} 2610 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 1200 0 0 {name=M24 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 1170 0 1 {name=l111 lab=dda_g1}
 C {lab_pin.sym} 170 1230 0 1 {name=l112 lab=ref}
-C {lab_pin.sym} 130 1200 0 0 {name=l113 lab=rst}
+C {lab_pin.sym} 130 1200 0 0 {name=l113 lab=dda_rst_g}
 C {lab_pin.sym} 170 1200 0 1 {name=l114 lab=vss}
-T {small, little charge injection at release} 90 1260 0 0 0.2 0.2 {}
+T {small; opens late on dda_rst_g, after the DDA follows ref} 90 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 510 1200 0 0 {name=M25 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 1170 0 1 {name=l115 lab=ref}
 C {lab_pin.sym} 530 1230 0 1 {name=l116 lab=dda_g1}
@@ -206,9 +206,9 @@ T {small, little charge injection at release} 450 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 870 1200 0 0 {name=M26 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 890 1170 0 1 {name=l119 lab=dda_g2}
 C {lab_pin.sym} 890 1230 0 1 {name=l120 lab=fb}
-C {lab_pin.sym} 850 1200 0 0 {name=l121 lab=rst}
+C {lab_pin.sym} 850 1200 0 0 {name=l121 lab=dda_rst_g}
 C {lab_pin.sym} 890 1200 0 1 {name=l122 lab=vss}
-T {small, little charge injection at release} 810 1260 0 0 0.2 0.2 {}
+T {small; opens late on dda_rst_g, after the DDA follows ref} 810 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1230 1200 0 0 {name=M27 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1250 1170 0 1 {name=l123 lab=fb}
 C {lab_pin.sym} 1250 1230 0 1 {name=l124 lab=dda_g2}
@@ -224,31 +224,31 @@ T {small, little charge injection at release} 1530 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 1200 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1970 1170 0 1 {name=l131 lab=rst_b}
 C {lab_pin.sym} 1970 1230 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 1930 1200 0 0 {name=l133 lab=rst}
+C {lab_pin.sym} 1930 1200 0 0 {name=l133 lab=rst_hold}
 C {lab_pin.sym} 1970 1200 0 1 {name=l134 lab=vss}
-T {minimum inverter for rst_b} 1890 1260 0 0 0.2 0.2 {}
+T {minimum inverter, rst_b = not rst_hold} 1890 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2310 1200 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2330 1170 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 2330 1230 0 1 {name=l136 lab=rst_b}
-C {lab_pin.sym} 2290 1200 0 0 {name=l137 lab=rst}
+C {lab_pin.sym} 2290 1200 0 0 {name=l137 lab=rst_hold}
 C {lab_pin.sym} 2330 1200 0 1 {name=l138 lab=vdd}
-T {minimum inverter for rst_b} 2250 1260 0 0 0.2 0.2 {}
+T {minimum inverter, rst_b = not rst_hold} 2250 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2670 1200 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2690 1170 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 2690 1230 0 1 {name=l140 lab=dda_rst_d}
 C {lab_pin.sym} 2650 1200 0 0 {name=l141 lab=rst_b}
 C {lab_pin.sym} 2690 1200 0 1 {name=l142 lab=vdd}
 T {sets dda_rst_d at once when reset asserts} 2610 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 1500 0 0 {name=M32 l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 1500 0 0 {name=M32 l=120u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 1470 0 1 {name=l143 lab=dda_rst_d}
-C {lab_pin.sym} 170 1530 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 170 1530 0 1 {name=l144 lab=dda_rst_s}
 C {lab_pin.sym} 130 1500 0 0 {name=l145 lab=rst_b}
 C {lab_pin.sym} 170 1500 0 1 {name=l146 lab=vss}
-T {weak pull-down, releases M28 about 1 us after rst falls} 90 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 510 1500 0 0 {name=C9 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {weak pull-down with M47, frees o then M28 about 5 and 9 us after rst_hold falls} 90 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 510 1500 0 0 {name=C9 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 510 1470 0 1 {name=l147 lab=dda_rst_d}
 C {lab_pin.sym} 510 1530 0 1 {name=l148 lab=vss}
-T {0.4 pF delay cap} 450 1560 0 0 0.2 0.2 {}
+T {1.2 pF delay cap, outlasts the spread of the four cells} 450 1560 0 0 0.2 0.2 {}
 C {devices/capa.sym} 150 1900 0 0 {name=C10 value=5f m=1}
 C {lab_pin.sym} 150 1870 0 1 {name=l149 lab=dda_g1}
 C {lab_pin.sym} 150 1930 0 1 {name=l150 lab=vss}
@@ -265,127 +265,6 @@ C {devices/capa.sym} 1230 1900 0 0 {name=C13 value=10f m=1}
 C {lab_pin.sym} 1230 1870 0 1 {name=l155 lab=w}
 C {lab_pin.sym} 1230 1930 0 1 {name=l156 lab=vss}
 T {wire load estimate} 1170 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 2300 0 0 {name=M33 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 2270 0 1 {name=l157 lab=dda_mid1}
-C {lab_pin.sym} 170 2330 0 1 {name=l158 lab=dda_g1}
-C {lab_pin.sym} 130 2300 0 0 {name=l159 lab=dda_pg1}
-C {lab_pin.sym} 170 2300 0 1 {name=l160 lab=dda_mid1}
-T {inner half, matches M12 so the pair is odd} 90 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 2600 0 0 {name=M39 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 2570 0 1 {name=l161 lab=dda_vpr}
-C {lab_pin.sym} 170 2630 0 1 {name=l162 lab=dda_pg1}
-C {lab_pin.sym} 130 2600 0 0 {name=l163 lab=dda_vpr}
-C {lab_pin.sym} 170 2600 0 1 {name=l164 lab=dda_vpr}
-T {off at vsg 0, several GOhm, holds the gate DC at dda_vpr} 90 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 2900 0 0 {name=C14 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 150 2870 0 1 {name=l165 lab=yp1}
-C {lab_pin.sym} 150 2930 0 1 {name=l166 lab=dda_mid1}
-T {0.2 pF, 20 x the well load, drives the midpoint} 90 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 3200 0 0 {name=C20 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 150 3170 0 1 {name=l167 lab=dda_mid1}
-C {lab_pin.sym} 150 3230 0 1 {name=l168 lab=dda_g1}
-T {0.2 pF, equal to its partner} 90 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 510 2300 0 0 {name=M34 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 530 2270 0 1 {name=l169 lab=dda_mid2}
-C {lab_pin.sym} 530 2330 0 1 {name=l170 lab=dda_g1}
-C {lab_pin.sym} 490 2300 0 0 {name=l171 lab=dda_pg2}
-C {lab_pin.sym} 530 2300 0 1 {name=l172 lab=dda_mid2}
-T {inner half, matches M13 so the pair is odd} 450 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 510 2600 0 0 {name=M40 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 530 2570 0 1 {name=l173 lab=dda_vpr}
-C {lab_pin.sym} 530 2630 0 1 {name=l174 lab=dda_pg2}
-C {lab_pin.sym} 490 2600 0 0 {name=l175 lab=dda_vpr}
-C {lab_pin.sym} 530 2600 0 1 {name=l176 lab=dda_vpr}
-T {off at vsg 0, several GOhm, holds the gate DC at dda_vpr} 450 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 510 2900 0 0 {name=C15 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 510 2870 0 1 {name=l177 lab=yp2}
-C {lab_pin.sym} 510 2930 0 1 {name=l178 lab=dda_mid2}
-T {0.2 pF, 20 x the well load, drives the midpoint} 450 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 510 3200 0 0 {name=C21 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 510 3170 0 1 {name=l179 lab=dda_mid2}
-C {lab_pin.sym} 510 3230 0 1 {name=l180 lab=dda_g1}
-T {0.2 pF, equal to its partner} 450 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 2300 0 0 {name=M35 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 890 2270 0 1 {name=l181 lab=dda_mid3}
-C {lab_pin.sym} 890 2330 0 1 {name=l182 lab=dda_g1}
-C {lab_pin.sym} 850 2300 0 0 {name=l183 lab=dda_pg3}
-C {lab_pin.sym} 890 2300 0 1 {name=l184 lab=dda_mid3}
-T {inner half, matches M14 so the pair is odd} 810 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 2600 0 0 {name=M41 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 890 2570 0 1 {name=l185 lab=dda_vpr}
-C {lab_pin.sym} 890 2630 0 1 {name=l186 lab=dda_pg3}
-C {lab_pin.sym} 850 2600 0 0 {name=l187 lab=dda_vpr}
-C {lab_pin.sym} 890 2600 0 1 {name=l188 lab=dda_vpr}
-T {off at vsg 0, several GOhm, holds the gate DC at dda_vpr} 810 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 870 2900 0 0 {name=C16 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 870 2870 0 1 {name=l189 lab=ref}
-C {lab_pin.sym} 870 2930 0 1 {name=l190 lab=dda_mid3}
-T {0.2 pF, 20 x the well load, drives the midpoint} 810 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 870 3200 0 0 {name=C22 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 870 3170 0 1 {name=l191 lab=dda_mid3}
-C {lab_pin.sym} 870 3230 0 1 {name=l192 lab=dda_g1}
-T {0.2 pF, equal to its partner} 810 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 2300 0 0 {name=M36 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1250 2270 0 1 {name=l193 lab=dda_mid4}
-C {lab_pin.sym} 1250 2330 0 1 {name=l194 lab=dda_g2}
-C {lab_pin.sym} 1210 2300 0 0 {name=l195 lab=dda_pg4}
-C {lab_pin.sym} 1250 2300 0 1 {name=l196 lab=dda_mid4}
-T {inner half, matches M15 so the pair is odd} 1170 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 2600 0 0 {name=M42 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1250 2570 0 1 {name=l197 lab=dda_vpr}
-C {lab_pin.sym} 1250 2630 0 1 {name=l198 lab=dda_pg4}
-C {lab_pin.sym} 1210 2600 0 0 {name=l199 lab=dda_vpr}
-C {lab_pin.sym} 1250 2600 0 1 {name=l200 lab=dda_vpr}
-T {off at vsg 0, several GOhm, holds the gate DC at dda_vpr} 1170 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1230 2900 0 0 {name=C17 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1230 2870 0 1 {name=l201 lab=yn1}
-C {lab_pin.sym} 1230 2930 0 1 {name=l202 lab=dda_mid4}
-T {0.2 pF, 20 x the well load, drives the midpoint} 1170 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1230 3200 0 0 {name=C23 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1230 3170 0 1 {name=l203 lab=dda_mid4}
-C {lab_pin.sym} 1230 3230 0 1 {name=l204 lab=dda_g2}
-T {0.2 pF, equal to its partner} 1170 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 2300 0 0 {name=M37 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1610 2270 0 1 {name=l205 lab=dda_mid5}
-C {lab_pin.sym} 1610 2330 0 1 {name=l206 lab=dda_g2}
-C {lab_pin.sym} 1570 2300 0 0 {name=l207 lab=dda_pg5}
-C {lab_pin.sym} 1610 2300 0 1 {name=l208 lab=dda_mid5}
-T {inner half, matches M16 so the pair is odd} 1530 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 2600 0 0 {name=M43 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1610 2570 0 1 {name=l209 lab=dda_vpr}
-C {lab_pin.sym} 1610 2630 0 1 {name=l210 lab=dda_pg5}
-C {lab_pin.sym} 1570 2600 0 0 {name=l211 lab=dda_vpr}
-C {lab_pin.sym} 1610 2600 0 1 {name=l212 lab=dda_vpr}
-T {off at vsg 0, several GOhm, holds the gate DC at dda_vpr} 1530 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1590 2900 0 0 {name=C18 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1590 2870 0 1 {name=l213 lab=yn2}
-C {lab_pin.sym} 1590 2930 0 1 {name=l214 lab=dda_mid5}
-T {0.2 pF, 20 x the well load, drives the midpoint} 1530 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1590 3200 0 0 {name=C24 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1590 3170 0 1 {name=l215 lab=dda_mid5}
-C {lab_pin.sym} 1590 3230 0 1 {name=l216 lab=dda_g2}
-T {0.2 pF, equal to its partner} 1530 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 2300 0 0 {name=M38 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 2270 0 1 {name=l217 lab=dda_mid6}
-C {lab_pin.sym} 1970 2330 0 1 {name=l218 lab=dda_g2}
-C {lab_pin.sym} 1930 2300 0 0 {name=l219 lab=dda_pg6}
-C {lab_pin.sym} 1970 2300 0 1 {name=l220 lab=dda_mid6}
-T {inner half, matches M17 so the pair is odd} 1890 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 2600 0 0 {name=M44 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 2570 0 1 {name=l221 lab=dda_vpr}
-C {lab_pin.sym} 1970 2630 0 1 {name=l222 lab=dda_pg6}
-C {lab_pin.sym} 1930 2600 0 0 {name=l223 lab=dda_vpr}
-C {lab_pin.sym} 1970 2600 0 1 {name=l224 lab=dda_vpr}
-T {off at vsg 0, several GOhm, holds the gate DC at dda_vpr} 1890 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 2900 0 0 {name=C19 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 2870 0 1 {name=l225 lab=fb}
-C {lab_pin.sym} 1950 2930 0 1 {name=l226 lab=dda_mid6}
-T {0.2 pF, 20 x the well load, drives the midpoint} 1890 2960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 3200 0 0 {name=C25 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 3170 0 1 {name=l227 lab=dda_mid6}
-C {lab_pin.sym} 1950 3230 0 1 {name=l228 lab=dda_g2}
-T {0.2 pF, equal to its partner} 1890 3260 0 0 0.2 0.2 {}
-T {Odd pseudo-resistors: a gate-biased PMOS rectifies a large swing, so each one is split in two with well and gate carried at the midpoint of its ends} 90 2150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -1600 0 0 {name=M60 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -1630 0 1 {name=l500 lab=vdd}
 C {lab_pin.sym} 4180 -1600 0 0 {name=l501 lab=ta_dw}
@@ -544,10 +423,10 @@ C {lab_pin.sym} 6220 200 0 1 {name=l603 lab=vss}
 T {copy to o, as M68} 6140 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -700 0 0 {name=M72 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6620 -730 0 1 {name=l604 lab=o}
-C {lab_pin.sym} 6580 -700 0 0 {name=l605 lab=rst}
+C {lab_pin.sym} 6580 -700 0 0 {name=l605 lab=dda_rst_d}
 C {lab_pin.sym} 6620 -670 0 1 {name=l606 lab=ref}
 C {lab_pin.sym} 6620 -700 0 1 {name=l607 lab=vss}
-T {reset, off at vgs = -vcm, small charge} 6540 -650 0 0 0.2 0.2 {}
+T {reset, off at vgs = -vcm, small charge; held on dda_rst_d until every cell has captured its gates} 6540 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6600 200 0 0 {name=R30 w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6600 170 0 1 {name=l608 lab=ta_rs}
 C {lab_pin.sym} 6600 230 0 1 {name=l609 lab=vss}
@@ -557,3 +436,38 @@ C {lab_pin.sym} 6600 -1430 0 1 {name=l610 lab=w}
 C {lab_pin.sym} 6600 -1370 0 1 {name=l611 lab=o}
 T {290 fF phase lead, gm x mirror lag} 6540 -1350 0 0 0.2 0.2 {}
 T {Triplet of offset pairs: flat gm to 86 mV at 250 kHz, gm tracks iset} 4100 -900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 3600 0 0 {name=M45 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 3570 0 1 {name=l612 lab=rst_hold}
+C {lab_pin.sym} 130 3600 0 0 {name=l613 lab=ib}
+C {lab_pin.sym} 170 3630 0 1 {name=l614 lab=rst}
+C {lab_pin.sym} 170 3600 0 1 {name=l615 lab=vss}
+T {half of M9: ib present pulls rst_hold to rst; source on rst holds it high during reset} 90 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 3600 0 0 {name=M46 l=80u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 3570 0 1 {name=l616 lab=vdd}
+C {lab_pin.sym} 490 3600 0 0 {name=l617 lab=vss}
+C {lab_pin.sym} 530 3630 0 1 {name=l618 lab=rst_hold}
+C {lab_pin.sym} 530 3600 0 1 {name=l619 lab=vdd}
+T {about 40 nA pull-up, long L; rst_hold stays high until ib passes about 0.1 uA} 450 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 870 3600 0 0 {name=M47 l=120u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 890 3570 0 1 {name=l620 lab=dda_rst_s}
+C {lab_pin.sym} 850 3600 0 0 {name=l621 lab=rst_b}
+C {lab_pin.sym} 890 3630 0 1 {name=l622 lab=vss}
+C {lab_pin.sym} 890 3600 0 1 {name=l623 lab=vss}
+T {stacked under M32, halves its current} 810 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 3600 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1250 3570 0 1 {name=l624 lab=vdd}
+C {lab_pin.sym} 1210 3600 0 0 {name=l625 lab=rst_b}
+C {lab_pin.sym} 1250 3630 0 1 {name=l626 lab=dda_rst_g}
+C {lab_pin.sym} 1250 3600 0 1 {name=l627 lab=vdd}
+T {sets dda_rst_g at once, as M31} 1170 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1590 3600 0 0 {name=M49 l=240u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1610 3570 0 1 {name=l628 lab=dda_rst_g}
+C {lab_pin.sym} 1570 3600 0 0 {name=l629 lab=rst_b}
+C {lab_pin.sym} 1610 3630 0 1 {name=l630 lab=vss}
+C {lab_pin.sym} 1610 3600 0 1 {name=l631 lab=vss}
+T {weak pull-down, frees the gates about 3 us after rst_hold falls} 1530 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1950 3600 0 0 {name=C26 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1950 3570 0 1 {name=l632 lab=dda_rst_g}
+C {lab_pin.sym} 1950 3630 0 1 {name=l633 lab=vss}
+T {0.4 pF delay cap} 1890 3660 0 0 0.2 0.2 {}
+T {Reset is held inside the cell until its own ib is present, then gates, o and the class-AB gate are freed in turn} 90 3500 0 0 0.25 0.25 {}
