@@ -59,7 +59,7 @@ chp    hp  0  0.5p
 .save v(bp) v(vdd) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(rnd) i(vsup)
 
 .control
-tran 10n 358u 0 40n
+tran 10n 358u 0 20n
 
 * the last whole tone periods before the tone stops at 340 us
 meas tran vdd_final find v(vdd) at=300u

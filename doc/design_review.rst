@@ -20,7 +20,54 @@ First review
      - fix
      - test or run
      - result now
-DR_ROWS
+   * - DR1
+     - At a 100 mVpp tone hp swings Q0 times bp (250 mV peak) into a weak-inversion TA that compresses 1% at 14 mV; every decision reads f0 low and the search ends at code 63, 48% high.
+     - blocker
+     - Tone cut to 40 mVpp. Each TA is linearised by a triplet of offset pairs (multi-tanh) built from one unit, which keeps gm proportional to ISET; C1 and C2 sized for tails near 3 uA.
+     - Bench ta_gm (rows ta_compression_hp and ta_compression_bp, every corner); cal code against the filter bench's trim code; cal with the tone doubled (make review).
+     - ta_gm in the full signoff run: 86 mV drop 3.35% (tt), 5.14% (slow_cold), 0.30% (fast_hot); 22 mV drop 0.71, 0.49, 0.48%. Both rows are pending. Cal code 30 and trim code 30 at tt. TONE_RESULT
+   * - DR2
+     - bp's DC is vcm less TA2's offset; against mid-rail that costs 1.1 to 2.5% of f0 at slow_cold.
+     - blocker
+     - The cmp cell holds bp at the falling edge and compares the live bp with it at the rising edge, so DC at bp cancels and the signal doubles.
+     - Row f0_calibrated_mismatch (5 samples); cal on a copy with 3 mV in series with DDTA2's yp1 (tests/cases/dr2_ta2_offset.patch, make review).
+     - Comparator and hold offset: 11 fixed-seed samples gave sigma 0.39 mV (3 sigma 1.18 mV) in a block run. OFFSET_RESULT
+   * - DR3
+     - The supply ramps from 0, and coupling capacitors and MIGD gates start uncharged; only pseudo-resistors with ms time constants correct them.
+     - blocker
+     - rst enters each ddta. While it is high, switches tie the MIGD gates to ref and fb, the class-AB gate to its bias and o to ref. Reset is held inside the cell until its own ib current exists, then released in turn.
+     - Bench startup at every corner; idd_ua in the cal bench at tt.
+     - STARTUP_RESULT
+   * - DR4
+     - Without a precharge TA1 charges C1 from 0 V, about 20 us, and settle_us comes to 35 to 40 us.
+     - major
+     - The reset switches precharge C1 and C2 to vcm. The startup bench releases rst_n at the end of the ramp and measures from there.
+     - Bench startup, second run with the DAC at code 0.
+     - See DR3: both runs give the same residual offsets.
+   * - DR5
+     - A ring-down read against vcm is biased by bp's DC offset: 1 to 2% with 2 mV.
+     - major
+     - Crossings and decay are taken against bp's own DC, its mean over the last ten tone periods before the stop, with hysteresis, over the first three periods.
+     - tests/test_ringdown.py: synthetic ring-downs at 250 kHz and Q 5 with +2 and -2 mV, f0 shifted by +1 and -1%, kicks of 0.5 mV at every clock edge, a truncated and a garbled waveform, a missing file.
+     - All pass (pytest, make unit): f0 within 0.1%, Q within 1%, the truncated, garbled and missing inputs fail.
+   * - DR6
+     - DDA2's noise at bp also drives TA2 and reaches the input through |1 - A1 + j w C1/gm1|; the corrected total is 198 to 254 uVrms.
+     - major
+     - Per-source budget with DDA2 at 14 uA; the filter bench prints each instance's share.
+     - Bench filter, .noise at tt, shares printed by bench/noise_shares.py.
+     - 312 uVrms at tt (row input_noise pending): DDTA2 88%, DDTA1 11%. DDA2 gives about 98 nV/rtHz at ib 1.75 uA and TA2 about 94 nV/rtHz, against 60 and 40 in the budget.
+   * - DR7
+     - A PMOS TA pair at vcm 0.45 V puts its common source above the 0.9 V rail at slow_cold.
+     - blocker
+     - NMOS input pair in each TA with ISET sourced into the cell.
+     - The TA at slow_cold, 0.9 and 0.85 V, run once in a block bench.
+     - gm within 0.33% over a common shift of +-30 mV at every corner including 0.85 V. Tail cascode vds - vdsat at iset 1.8 uA: 76 mV (0.9 V), 53 mV (0.85 V); at 7.2 uA only 22 mV (0.9 V) and -1 mV (0.85 V), so TA2 misses the 50 mV margin.
+   * - DR8
+     - With TA poles at 30 MHz the excess phase is 0.023 rad per integrator and Q at tt came to 6.0.
+     - major
+     - Q0 set near 4 through C1/C2, A1 at 0.1; a capacitor from w to o in each TA cancels the mirror lag.
+     - Bench filter at three corners; Q from the ring-down in the cal bench.
+     - Q 4.94 (tt) and 4.73 (fast_hot) from the filter bench, inside 5 +-5% at tt; slow_cold gives no value (operating point fails, row pending). Ring-down Q 4.94 at tt.
 
 Second review
 -------------
@@ -35,4 +82,27 @@ Second review
      - fix
      - test or run
      - result now
-R2_ROWS
+   * - R2-1
+     - Signals reach the MIGD gates only through capacitors and the pseudo-resistors return to a bias, so an offset walks lp1 and every w to a rail over milliseconds after each test ends.
+     - major
+     - A pseudo-resistor across every divider capacitor, including ref and fb, so each gate sits at the mean of its inputs and the DDA keeps DC feedback; reset keeps w in feedback (dda_g2 tied to fb).
+     - Row filter_dc_offset: the largest offset of hp, bp, lp, bp1 and lp1 from vcm at the operating point, which is where the pseudo-resistors settle.
+     - 6.8 mV (tt), 10.9 mV (fast_hot) against 20 mV; slow_cold gives no value (pending). The pseudo-resistors still rectify large swings (listed as ddta_rectification).
+   * - R2-2
+     - Q, noise and phase margin can be signed off on schematics although the rows ask for extracted MI-DDTAs.
+     - major
+     - None yet: the ddta is not drawn. Until it is, the three rows run on the schematic and the pending entry ddta_layout says so.
+     - Pending list.
+     - Still open and listed.
+   * - R2-3
+     - At A2 code 7, 85 C, high capacitance and high rppd the search saturates at code 63 and f0 ends 5 to 6% low.
+     - major
+     - A2 step halved to 0.025 per code (ia2 = 0.468 uA, half of ia1).
+     - Filter bench at fast_hot with A2 code 7 (make review). fast_hot has low rppd, so it is a weaker case than the one reported.
+     - A2_RESULT
+   * - R2-4
+     - At A1 code 7 at slow_cold Q is 9.5, the tone overdrives the TAs and the calibrated f0 is about 2.4% high.
+     - major
+     - The A1 pins pass through the FSM, which applies the default code 2 until DONE and the pin code after it.
+     - Cal at slow_cold with A1 code 7 (make review).
+     - A1_RESULT

@@ -44,6 +44,20 @@ MIGD pseudo-resistors rectified the signal
    their midpoint, which makes the element odd. A residual shift of 2.3 mV at fast_hot remains with
    the tone on yp1 and fb in phase.
 
+DDA released before its bias existed
+   After a 5 us supply ramp the bias cell's PMOS mirror (about 5 pF of gate driven by 0.25 uA) still
+   carried almost no current when reset was released at the end of the ramp. w of DDTA1 and DDTA3 sat
+   near vdd during reset, fell to 0 V after release, and the fb capacitor pushed dda_g2 out of range,
+   from where only the pseudo-resistors (milliseconds) bring it back. Fixed inside the cell: reset is
+   held until the cell's own ib current is present (rst_hold), the MIGD gates are freed about 3 us
+   later, and o and the class-AB gate after that, so every cell has captured its gates before an
+   integrator node moves.
+
+Bootstrapped pseudo-resistors broke every operating point
+   A second version of the pseudo-resistors, with gates held by off devices, removed the rectification
+   but left no DC path that ngspice's operating point could find at any corner. It was set aside and
+   the gate-biased pseudo-resistors were kept; their rectification is still open.
+
 MI-DDTA, TA half
 ----------------
 
@@ -74,6 +88,36 @@ gm Ro of only 36
 Compression of 0.7 to 1.1% at 86 mV
    The centre pair of the multi-tanh triplet carried 3/4 of the outer weight. Fixed with 5/7.
 
+Plain blocks
+------------
+
+Long-L NMOS mirror 15% high at 0.6 V drain
+   The output conductance stayed high even at L = 10 um. Fixed with a self-cascode stack in every sink
+   of the bias cell.
+
+Equal DAC switches gave 0.045 LSB of systematic DNL
+   Each bit's source saw a drain voltage that followed its own current. Scaling the switch m with the
+   bit weight brought it to 0.0002 LSB.
+
+StrongARM tail floated during the hold
+   Its drift pulled the held node down 67 mV. The comparator now evaluates in a short pulse and clamps
+   its tail to vss while the hold is open.
+
+Minimum-L hold switch was 1.1 MOhm at slow_cold
+   Minimum-length devices have a higher threshold in this kit. The hold switch is now a 6/0.5 um NMOS
+   (7.5 kOhm).
+
+Comparator missed its decision at slow_cold
+   A 36 ns evaluation window was too short. Fixed with a wider input pair and a window of about 300 ns.
+
+StrongARM offset from reverse-conducting reset devices
+   With a hard tail the internal nodes swung to -0.38 V, the reset transistors conducted in reverse and
+   their mismatch added about 1.5 mV of offset. Fixed with a current-limited tail.
+
+Latch pair dominated the comparator offset
+   Injected gate offsets showed 0.2 mV per mV from the NMOS latch pair. Enlarged to 16/1 um, the sigma
+   went from 0.65 to 0.39 mV.
+
 Benches and logic
 -----------------
 
@@ -88,6 +132,16 @@ Ring-down crossings doubled at the clock edges
    landed exactly on the zero crossings of the ring-down, which gave 301 kHz for a 251 kHz pole. The
    cal bench now stops the clock with the tone, and the measurement takes each crossing with
    hysteresis.
+
+Whole-circuit transient stopped with "timestep too small"
+   With a 40 ns step limit and the default tolerance the cal run at tt stopped between 196 and 288 us,
+   a few tens of ns after a clock edge (ngspice named node vin once). A 20 ns limit or reltol = 2e-4
+   each ran through. The cal bench keeps gear integration and a 20 ns limit.
+
+Operating points failed at slow_cold
+   The MIGD gates sit only on GOhm pseudo-resistors, and at slow_cold ngspice's gmin and source
+   stepping failed. Starting guesses (.nodeset) for the gates and outputs fixed the loop bench; the
+   filter bench still fails there.
 
 The FSM counted two clock edges for one
    An adc_bridge with in_low below in_high passes the clock through X, and Verilog takes both 0 to X and

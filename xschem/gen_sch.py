@@ -8,12 +8,14 @@ PINS = {
     "sg13_lv_pmos": [("D", 20, 30, 1), ("G", -20, 0, 0), ("S", 20, -30, 1), ("B", 20, 0, 1)],
     "cap_cmim": [("c0", 0, -30, 1), ("c1", 0, 30, 1)],
     "capa": [("p", 0, -30, 1), ("m", 0, 30, 1)],
+    "rppd": [("P", 0, -30, 1), ("M", 0, 30, 1)],
 }
 SYMBOLS = {
     "sg13_lv_nmos": "sg13g2_pr/sg13_lv_nmos.sym",
     "sg13_lv_pmos": "sg13g2_pr/sg13_lv_pmos.sym",
     "cap_cmim": "sg13g2_pr/cap_cmim.sym",
     "capa": "capa.sym",
+    "rppd": "sg13g2_pr/rppd.sym",
 }
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}
 COLUMN, ROW, PER_ROW = 440, 280, 6
@@ -40,8 +42,8 @@ def read(source):
         if name[0] in "Cc":
             kind, nets, attributes = "capa", fields[1:3], {"value": fields[3]}
         else:
-            kind = fields[5] if fields[5].startswith("sg13") else fields[3]
-            count = len(PINS[kind])
+            kind = next(field for field in fields[1:] if field in PINS)
+            count = fields.index(kind) - 1
             nets = fields[1:1 + count]
             attributes = dict(field.split("=") for field in fields[2 + count:])
         if not groups:
@@ -52,10 +54,13 @@ def read(source):
     return ports, groups
 
 
-def device_attributes(name, kind, attributes):
+def device_attributes(name, kind, nets, attributes):
     if kind in ("sg13_lv_nmos", "sg13_lv_pmos"):
         return (f"name={name[1:]} l={attributes['l']} w={attributes['w']} ng={attributes.get('ng', '1')} "
                 f"m={attributes.get('m', '1')} model={kind} spiceprefix=X")
+    if kind == "rppd":
+        return (f"name={name[1:]} w={attributes['w']} l={attributes['l']} model=rppd body={nets[2]} "
+                f"spiceprefix=X b={attributes.get('b', '0')} m={attributes.get('m', '1')}")
     if kind == "cap_cmim":
         return (f"name={name[1:]} model=cap_cmim w={attributes['w']} l={attributes['l']} "
                 f"m={attributes.get('m', '1')} spiceprefix=X")
@@ -80,7 +85,7 @@ def write(source, target, directions):
             if count and count % PER_ROW == 0:
                 y += ROW
             x = count % PER_ROW * COLUMN
-            out.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{device_attributes(name, kind, attributes)}}}")
+            out.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{device_attributes(name, kind, nets, attributes)}}}")
             for (pin, dx, dy, flip), net in zip(PINS[kind], nets):
                 labels += 1
                 out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{labels} lab={net}}}")

@@ -19,4 +19,7 @@ XMP2 ib2 pg vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=14 $ 14 units, 1.75 uA
 XMP3 ib3 pg vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=4 $ 4 units, 0.5 uA
 XMP4 ib4 pg vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=5 $ 5 units, 0.625 uA
 CW2 pg vss 10f $ wire load estimate
+* gate line filters
+XCF1 ibias vss cap_cmim w=36u l=36u m=1 $ 2 pF, keeps clock kicks off the reference gate line
+XCF2 pg vss cap_cmim w=36u l=36u m=1 $ 2 pF to vss, so pg starts low and the sources start at once
 .ends

@@ -37,9 +37,11 @@ XNB6 trkbb sat vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ same as the a side
 XTB1N trkb trkbb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ same as the a side
 XTB1P trkb trkbb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ same as the a side
 * track and hold, identical on both sides so pedestal and kickback cancel
-XSAN bp trka ha vss sg13_lv_nmos w=6u l=0.5u ng=1 m=1 $ 7.5 kOhm at slow_cold, L 0.5u has the lowest vt
+XRHA bp bpa vss rppd w=0.5u l=19u m=1 b=0 $ 10 kOhm, softens the charge step into bp when a hold reconnects
+XSAN bpa trka ha vss sg13_lv_nmos w=6u l=0.5u ng=1 m=1 $ 7.5 kOhm at slow_cold, L 0.5u has the lowest vt
 XCHA ha vss cap_cmim w=25u l=25u m=1 $ 0.94 pF, sets kT/C and the kick ratio
-XSBN bp trkb hb vss sg13_lv_nmos w=6u l=0.5u ng=1 m=1 $ same as the a side
+XRHB bp bpb vss rppd w=0.5u l=19u m=1 b=0 $ same as the a side
+XSBN bpb trkb hb vss sg13_lv_nmos w=6u l=0.5u ng=1 m=1 $ same as the a side
 XCHB hb vss cap_cmim w=25u l=25u m=1 $ same as the a side
 CW2 bp vss 10f $ wire load estimate
 CW3 ha vss 5f $ wire load estimate
