@@ -49,8 +49,9 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 cal: all
-	@signoff sim $(CONFIG) cal --corner tt | tee $(BUILD)/cal_tt.log
-	@grep -E 'f0_khz|f0_err_pct|code|done_us|idd_ua' $(BUILD)/signoff/digshade.sim.cal/spec/cal/tt/run.log $(BUILD)/cal_tt.log | sed 's/^[^:]*://' | sort -u
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) cal --corner tt --samples 0 --out $(BUILD)/cal > $(BUILD)/cal.log
+	@grep '^cal tt:' $(BUILD)/cal.log | tr ',' '\n' | grep -E 'f0_khz|f0_err_pct|code_final|done_us|idd_ua'
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -70,11 +71,11 @@ clean:
 REVIEW := build/review
 review: all
 	@mkdir -p $(REVIEW)
-	signoff sim $(CONFIG) cal --corner tt --samples 0 --at tone_vpp=80m --out $(REVIEW)/dr1_tone_doubled > $(REVIEW)/dr1_tone_doubled.log
+	-signoff sim $(CONFIG) cal --corner tt --samples 0 --at tone_vpp=80m --out $(REVIEW)/dr1_tone_doubled > $(REVIEW)/dr1_tone_doubled.log
 	rm -rf $(REVIEW)/dr2_copy && mkdir -p $(REVIEW)/dr2_copy
 	git ls-files | tar -cf - -T - | tar -xf - -C $(REVIEW)/dr2_copy
-	cd $(REVIEW)/dr2_copy && patch -p1 < tests/cases/dr2_ta2_offset.patch && $(MAKE) all \
+	-cd $(REVIEW)/dr2_copy && patch -p1 < tests/cases/dr2_ta2_offset.patch && $(MAKE) all \
 	  && signoff sim $(CONFIG) cal --corner tt --samples 0 --out build/dr2 > ../dr2_ta2_offset.log
-	signoff sim $(CONFIG) filter --corner fast_hot --at a2_code=7 --out $(REVIEW)/r2_a2_code7 > $(REVIEW)/r2_a2_code7.log
-	signoff sim $(CONFIG) cal --corner slow_cold --samples 0 --at a1_code=7 --out $(REVIEW)/r2_a1_code7 > $(REVIEW)/r2_a1_code7.log
+	-signoff sim $(CONFIG) filter --corner fast_hot --at a2_code=7 --out $(REVIEW)/r2_a2_code7 > $(REVIEW)/r2_a2_code7.log
+	-signoff sim $(CONFIG) cal --corner slow_cold --samples 0 --at a1_code=7 --out $(REVIEW)/r2_a1_code7 > $(REVIEW)/r2_a1_code7.log
 	@grep -H -E '^(cal|filter) ' $(REVIEW)/*.log

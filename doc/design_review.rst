@@ -25,19 +25,19 @@ First review
      - blocker
      - Tone cut to 40 mVpp. Each TA is linearised by a triplet of offset pairs (multi-tanh) built from one unit, which keeps gm proportional to ISET; C1 and C2 sized for tails near 3 uA.
      - Bench ta_gm (rows ta_compression_hp and ta_compression_bp, every corner); cal code against the filter bench's trim code; cal with the tone doubled (make review).
-     - ta_gm in the full signoff run: 86 mV drop 3.35% (tt), 5.14% (slow_cold), 0.30% (fast_hot); 22 mV drop 0.71, 0.49, 0.48%. Both rows are pending. Cal code 30 and trim code 30 at tt. TONE_RESULT
+     - ta_gm in the full signoff run: 86 mV drop 3.35% (tt), 5.14% (slow_cold), 0.30% (fast_hot); 22 mV drop 0.71, 0.49, 0.48%. Both rows are pending. Cal code 30 and trim code 30 at tt. The cal run with the tone doubled (make review, tt) stopped with "timestep too small" at 260 us, so it gave no code (listed under review_runs).
    * - DR2
      - bp's DC is vcm less TA2's offset; against mid-rail that costs 1.1 to 2.5% of f0 at slow_cold.
      - blocker
      - The cmp cell holds bp at the falling edge and compares the live bp with it at the rising edge, so DC at bp cancels and the signal doubles.
      - Row f0_calibrated_mismatch (5 samples); cal on a copy with 3 mV in series with DDTA2's yp1 (tests/cases/dr2_ta2_offset.patch, make review).
-     - Comparator and hold offset: 11 fixed-seed samples gave sigma 0.39 mV (3 sigma 1.18 mV) in a block run. OFFSET_RESULT
+     - Comparator and hold offset: 11 fixed-seed samples gave sigma 0.39 mV (3 sigma 1.18 mV) in a block run. Row f0_calibrated_mismatch gave no figure: every sample stops with "timestep too small" (pending). The DR2 copy (make review) stopped at 20 us at tt; at 0.85 V it calibrated to code 32, f0 1.09% high, but the plain 0.85 V run of the same netlist stopped, so the two cannot be compared yet (listed under review_runs).
    * - DR3
      - The supply ramps from 0, and coupling capacitors and MIGD gates start uncharged; only pseudo-resistors with ms time constants correct them.
      - blocker
      - rst enters each ddta. While it is high, switches tie the MIGD gates to ref and fb, the class-AB gate to its bias and o to ref. Reset is held inside the cell until its own ib current exists, then released in turn.
      - Bench startup at every corner; idd_ua in the cal bench at tt.
-     - STARTUP_RESULT
+     - Bench startup (full signoff run): every node is back within 20 us, but w3, lp and bp1 stay 6.3, 3.9 and 2.7 mV off the operating point after 60 us at tt, because reset stores the DDA offset on the MIGD gates; row pending. idd_ua at tt: 63.4 uA (row pending).
    * - DR4
      - Without a precharge TA1 charges C1 from 0 V, about 20 us, and settle_us comes to 35 to 40 us.
      - major
@@ -99,10 +99,10 @@ Second review
      - major
      - A2 step halved to 0.025 per code (ia2 = 0.468 uA, half of ia1).
      - Filter bench at fast_hot with A2 code 7 (make review). fast_hot has low rppd, so it is a weaker case than the one reported.
-     - A2_RESULT
+     - Filter bench, fast_hot, A2 code 7 (make review): trim code 56 of 63, f0 252.1 kHz with rnd, so the search no longer saturates there. The high-rppd crossing of the case is not one of the signed-off corners and was not run.
    * - R2-4
      - At A1 code 7 at slow_cold Q is 9.5, the tone overdrives the TAs and the calibrated f0 is about 2.4% high.
      - major
      - The A1 pins pass through the FSM, which applies the default code 2 until DONE and the pin code after it.
      - Cal at slow_cold with A1 code 7 (make review).
-     - A1_RESULT
+     - The cal run at slow_cold with A1 code 7 (make review) stopped with "timestep too small" at 32 us, where the nominal slow_cold run also stops; no figure (listed under review_runs).

@@ -133,10 +133,19 @@ Ring-down crossings doubled at the clock edges
    cal bench now stops the clock with the tone, and the measurement takes each crossing with
    hysteresis.
 
-Whole-circuit transient stopped with "timestep too small"
-   With a 40 ns step limit and the default tolerance the cal run at tt stopped between 196 and 288 us,
-   a few tens of ns after a clock edge (ngspice named node vin once). A 20 ns limit or reltol = 2e-4
-   each ran through. The cal bench keeps gear integration and a 20 ns limit.
+Whole-circuit transient stops with "timestep too small" (open)
+   The cal run stops 0.28 to 0.36 us after a comparator clock edge, where the delayed clock lets a
+   hold capacitor reconnect to bp. ngspice names node ibias, which is static at that moment (its saved
+   waveform is flat to 1 uV), or no node at all. The nominal tt run goes through; slow_cold, fast_hot,
+   every mismatch sample and 0.85 V stop at a different edge each. Attempts, each on the failing tt
+   deck that stops at 28 us: a 40 ns and a 20 ns step limit, reltol = 2e-4, trapezoidal integration,
+   the KLU solver, itl4 of 50 and 100, gmin = 1e-15, abstol = 1e-11 and vntol = 1e-5, chgtol, trtol =
+   20, a 100 MOhm source resistance on the reference. Each moved the stop to another edge. Two design
+   changes are kept because they are right in themselves: 2 pF capacitors on the bias gate lines, and
+   a 10 kOhm rppd in series with each hold switch, which softens the charge step into bp. A Schmitt
+   trigger on the delayed clock did not help and was taken out. The suspect, not yet proven, is the
+   kit's cap_cmim model, whose 55 mOhm series resistor sits beside nodes that carry nA, so the matrix
+   is badly conditioned when the hold reconnects.
 
 Operating points failed at slow_cold
    The MIGD gates sit only on GOhm pseudo-resistors, and at slow_cold ngspice's gmin and source

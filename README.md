@@ -53,7 +53,30 @@ waiting for pseudo-resistors with time constants of milliseconds.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one local `signoff run signoff/digshade.toml` on 2026-12-24 (11.5 minutes
+on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. CI repeats the same run on
+every landing. Unmet rows are listed with their reasons in `signoff/pending`.
+
+| row | limit | figure | state |
+|---|---|---|---|
+| cal_typical | f0 within 3%, tt | 0.52% (code 30, f0 251.3 kHz) | met |
+| f0_calibrated | within 3%, every corner | tt 0.52%; slow_cold and fast_hot stop with "timestep too small" | unmet |
+| f0_calibrated_mismatch | within 3%, 5 samples | every sample stops with "timestep too small" | unmet |
+| done_time | 300 us | 246 us at tt; the other corners stop before DONE | unmet |
+| supply_current | 60 uA, tt | 63.4 uA | unmet |
+| dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.273 LSB | met |
+| q_calibrated | 4.25 to 5.75, every corner | 4.94 (tt), 4.73 (fast_hot), no operating point at slow_cold | unmet |
+| input_noise | 250 uVrms, tt | 312 uVrms | unmet |
+| dda_phase_margin | 55 deg, every corner | 56.4 deg (fast_hot) to 57.6 deg | met on the schematic; the row asks for the extracted DDA |
+| startup | 20 us | settles in time, but three nodes stay 2.7 to 6.3 mV off the operating point | unmet |
+| cal_0v85 (stretch) | within 3% at 0.85 V | stops with "timestep too small" | unmet |
+| model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
+| fsm_bench, fsm_reset, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | not built |
+
+The calibration at tt settles on the same code (30) as the filter bench's search by AC phase. The
+whole-circuit transient at tt (358 us, about 560 devices, FSM in d_cosim) took 349 s on one ngspice
+thread in a hand run of the deck that signoff writes, with three other simulations sharing the
+machine.
 
 ## Using it
 
