@@ -37,7 +37,7 @@ First review
      - blocker
      - rst enters each ddta. While it is high, switches tie the MIGD gates to ref and fb, the class-AB gate to its bias and o to ref. Reset is held inside the cell until its own ib current exists, then released in turn.
      - Bench startup at every corner; idd_ua in the cal bench at tt.
-     - Bench startup (full signoff run): every node is back within 20 us, but w3, lp and bp1 stay 6.3, 3.9 and 2.7 mV off the operating point after 60 us at tt, because reset stores the DDA offset on the MIGD gates; row pending. idd_ua at tt: 63.4 uA (row pending).
+     - Bench startup (full signoff run): the class-AB gates are within 0.7 mV 20 us after release, but w3, lp and bp1 are still 7.8, 4.8 and 3.4 mV off the operating point after the 60 us run at tt, because reset stores the DDA offset on the MIGD gates; row pending. idd_ua at tt: 63.4 uA (row pending).
    * - DR4
      - Without a precharge TA1 charges C1 from 0 V, about 20 us, and settle_us comes to 35 to 40 us.
      - major
@@ -87,7 +87,7 @@ Second review
      - major
      - A pseudo-resistor across every divider capacitor, including ref and fb, so each gate sits at the mean of its inputs and the DDA keeps DC feedback; reset keeps w in feedback (dda_g2 tied to fb).
      - Row filter_dc_offset: the largest offset of hp, bp, lp, bp1 and lp1 from vcm at the operating point, which is where the pseudo-resistors settle.
-     - 6.8 mV (tt), 10.9 mV (fast_hot) against 20 mV; slow_cold gives no value (pending). The pseudo-resistors still rectify large swings (listed as ddta_rectification).
+     - 6.7 mV (tt), 10.9 mV (fast_hot) against 20 mV; slow_cold gives no value (pending). The pseudo-resistors still rectify large swings (listed as ddta_rectification).
    * - R2-2
      - Q, noise and phase margin can be signed off on schematics although the rows ask for extracted MI-DDTAs.
      - major

@@ -68,7 +68,7 @@ every landing. Unmet rows are listed with their reasons in `signoff/pending`.
 | q_calibrated | 4.25 to 5.75, every corner | 4.94 (tt), 4.73 (fast_hot), no operating point at slow_cold | unmet |
 | input_noise | 250 uVrms, tt | 312 uVrms | unmet |
 | dda_phase_margin | 55 deg, every corner | 56.4 deg (fast_hot) to 57.6 deg | met on the schematic; the row asks for the extracted DDA |
-| startup | 20 us | settles in time, but three nodes stay 2.7 to 6.3 mV off the operating point | unmet |
+| startup | 20 us | no figure: three nodes are still 3.4 to 7.8 mV off the operating point at the end of the 60 us run | unmet |
 | cal_0v85 (stretch) | within 3% at 0.85 V | stops with "timestep too small" | unmet |
 | model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
 | fsm_bench, fsm_reset, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | not built |
