@@ -23,7 +23,7 @@ module digshade_cal #(
   localparam int COUNT_BITS = $clog2(PERIODS_PER_BIT);
 
   logic [1:0]            reset_sync;
-  logic                  run_n;
+  logic                  search_rst_n;
   logic [COUNT_BITS-1:0] period;
   logic [2:0]            bit_index;
   logic [1:0]            history;
@@ -34,15 +34,15 @@ module digshade_cal #(
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
-  assign run_n = reset_sync[1];
+  assign search_rst_n = reset_sync[1];
 
   // majority of the decisions of the last three rising edges; cmp still holds the decision of the
   // edge before this one, because the comparator resolves a few ns after the edge
   assign f0_high = (cmp & history[0]) | (cmp & history[1]) | (history[0] & history[1]);
 
   // search
-  always_ff @(posedge clk or negedge run_n)
-    if (!run_n) begin
+  always_ff @(posedge clk or negedge search_rst_n)
+    if (!search_rst_n) begin
       code      <= 6'b100000;
       bit_index <= 3'd5;
       period    <= '0;
