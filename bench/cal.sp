@@ -3,7 +3,7 @@ Digshade calibration from reset, whole circuit on transistors, FSM in d_cosim
 .include $ROOT/netlist/shadow_bpf.sp
 .include $ROOT/netlist/digshade.sp
 
-.param tone_vpp = 40m
+.param tone_vpp = 20m
 .param a1_code = 2
 .param a2_code = 0
 .param t_ramp = 5u

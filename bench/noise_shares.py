@@ -5,6 +5,8 @@ import os
 import re
 import sys
 
+import newton_op
+
 LINE = re.compile(r"^inoise_total(?:_(?P<name>.+?))?\s*=\s*(?P<value>\S+)\s*$")
 
 
@@ -67,6 +69,12 @@ def shares(devices):
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    if len(argv) == 1:
+        try:
+            newton_op.check_run(folder)
+        except newton_op.FallbackError as error:
+            print(f"noise_shares: {error}", file=sys.stderr)
+            return 1
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "noise_totals.txt")
     try:
         total, devices = read_totals(path)

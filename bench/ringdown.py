@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import newton_op
+
 TONE_HZ = 250e3
 T_STOP = 340e-6
 DC_PERIODS = 10
@@ -124,6 +126,12 @@ def ringdown(time, value, t_stop=T_STOP, tone_hz=TONE_HZ):
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    if len(argv) == 1:
+        try:
+            newton_op.check_run(folder)
+        except newton_op.FallbackError as error:
+            print(f"ringdown: {error}", file=sys.stderr)
+            return 1
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "ringdown.txt")
     try:
         time, value = read_wrdata(path)

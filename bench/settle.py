@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import newton_op
+
 T_RELEASE = 5e-6
 BAND = 2e-3
 RUNS = ("settle_code32.txt", "settle_code0.txt")
@@ -68,6 +70,12 @@ def worst(time, errors, release=T_RELEASE, band=BAND):
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    if len(argv) == 1:
+        try:
+            newton_op.check_run(folder)
+        except newton_op.FallbackError as error:
+            print(f"settle: {error}", file=sys.stderr)
+            return 1
     paths = argv[1:] or [os.path.join(folder, name) for name in RUNS]
     slowest = None
     try:

@@ -93,6 +93,7 @@ def write(path, time, value):
 def test_command_prints_figures(tmp_path):
     time, bp = biquad_bandpass(250e3 * 1.02, 5.0, 0.5)
     write(tmp_path / "ringdown.txt", time, bp)
+    (tmp_path / "run.log").write_text("Circuit: digshade calibration\ndone_us = 246\n")
     result = subprocess.run([sys.executable, str(ROOT / "bench" / "ringdown.py")],
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
                             capture_output=True, text=True)
@@ -100,6 +101,17 @@ def test_command_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert abs(float(figures["f0_err_pct"]) - 2.0) < 0.1
     assert abs(float(figures["f0_khz"]) - 255.0) < 0.25
+
+
+def test_command_refuses_a_transient_operating_point(tmp_path):
+    time, bp = biquad_bandpass(250e3, 5.0, 0.5)
+    write(tmp_path / "ringdown.txt", time, bp)
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "ringdown.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "f0_err_pct" not in result.stdout
 
 
 def test_garbled_line_fails(tmp_path):
