@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 FSM_VVP := $(BUILD)/rtl/digshade_cal
 CONFIG := signoff/digshade.toml
 
-.PHONY: all netlists schematics rtl cal sim test unit signoff review clean
+.PHONY: all netlists schematics rtl cal sim test unit signoff review crossings clean
 
 all: netlists rtl
 
@@ -71,11 +71,25 @@ clean:
 REVIEW := build/review
 review: all
 	@mkdir -p $(REVIEW)
-	-signoff sim $(CONFIG) cal --corner tt --samples 0 --at tone_vpp=80m --out $(REVIEW)/dr1_tone_doubled > $(REVIEW)/dr1_tone_doubled.log
+	-signoff sim $(CONFIG) cal --corner tt --samples 0 --at tone_vpp=40m --out $(REVIEW)/dr1_tone_doubled > $(REVIEW)/dr1_tone_doubled.log
 	rm -rf $(REVIEW)/dr2_copy && mkdir -p $(REVIEW)/dr2_copy
 	git ls-files | tar -cf - -T - | tar -xf - -C $(REVIEW)/dr2_copy
 	-cd $(REVIEW)/dr2_copy && patch -p1 < tests/cases/dr2_ta2_offset.patch && $(MAKE) all \
 	  && signoff sim $(CONFIG) cal --corner tt --samples 0 --out build/dr2 > ../dr2_ta2_offset.log
-	-signoff sim $(CONFIG) filter --corner fast_hot --at a2_code=7 --out $(REVIEW)/r2_a2_code7 > $(REVIEW)/r2_a2_code7.log
-	-signoff sim $(CONFIG) cal --corner slow_cold --samples 0 --at a1_code=7 --out $(REVIEW)/r2_a1_code7 > $(REVIEW)/r2_a1_code7.log
 	@grep -H -E '^(cal|filter) ' $(REVIEW)/*.log
+
+# Each block's shortest bench once at every crossing in bench/crossings.toml, and the cal runs at
+# pin codes away from default; too long for CI. Each run prints into build/crossings/NAME.log, a
+# failed run included, and doc/design_review.rst records what they gave.
+CROSS := build/crossings
+CROSS_CORNERS := slow_cold_fast_passives slow_hot fast_hot_0v9 fast_hot_slow_passives fast_cold
+CROSS_BENCHES := ta_gm dda_loop filter startup dac_dnl
+CROSS_JOBS ?= 6
+crossings: all
+	@mkdir -p $(CROSS)
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim bench/crossings.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out $(CROSS)/$$0_$$1 > $(CROSS)/$$0_$$1.log 2>&1 || echo "$$0 $$1: run failed" >> $(CROSS)/$$0_$$1.log'
+	-signoff sim $(CONFIG) cal --corner fast_hot --samples 0 -j 1 --at a2_code=7 --out $(CROSS)/cal_a2_code7 > $(CROSS)/cal_a2_code7.log 2>&1
+	-signoff sim $(CONFIG) cal --corner slow_cold --samples 0 -j 1 --at a1_code=7 --out $(CROSS)/cal_a1_code7 > $(CROSS)/cal_a1_code7.log 2>&1
+	@grep -H -E '^[a-z_]+ [a-z0-9_]+:|run failed|Error|error' $(CROSS)/*.log || true

@@ -8,7 +8,7 @@ vinj inj 0 dc 0 ac 1
 * ib 1.0 uA
 ib1 vdd ib1 1.0u
 is1 vdd is1 1u
-xdut1 ref ref ref ref fb1 ref w1 o1 is1 ib1 rst vdd vdd 0 ddta
+xdut1 ref ref ref ref fb1 ref w1 o1 is1 ib1 rst vdd 0 ddta
 ro1 o1 ref 1g
 cl1 w1 0 0.5p
 cn1 w1 0 0.5p
@@ -18,7 +18,7 @@ cb1 fb1 inj 1m
 * ib 0.5 uA
 ib2 vdd ib2 0.5u
 is2 vdd is2 1u
-xdut2 ref ref ref ref fb2 ref w2 o2 is2 ib2 rst vdd vdd 0 ddta
+xdut2 ref ref ref ref fb2 ref w2 o2 is2 ib2 rst vdd 0 ddta
 ro2 o2 ref 1g
 cl2 w2 0 0.5p
 cn2 w2 0 0.5p
@@ -28,7 +28,7 @@ cb2 fb2 inj 1m
 * ib 1.75 uA
 ib3 vdd ib3 1.75u
 is3 vdd is3 1u
-xdut3 ref ref ref ref fb3 ref w3 o3 is3 ib3 rst vdd vdd 0 ddta
+xdut3 ref ref ref ref fb3 ref w3 o3 is3 ib3 rst vdd 0 ddta
 ro3 o3 ref 1g
 cl3 w3 0 0.5p
 cn3 w3 0 0.5p

@@ -16,7 +16,7 @@ rsig sig yp1 1k
 
 * o held at vcm, so i(vo) is the output current
 vo o 0 {vcm}
-xdut yp1 ref ref ref w ref w o iset ib rst vdd vdd 0 ddta
+xdut yp1 ref ref ref w ref w o iset ib rst vdd 0 ddta
 
 .option method=gear reltol=1e-5
 

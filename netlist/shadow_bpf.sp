@@ -5,13 +5,13 @@
 * biquad: DDTA1 integrates onto C1, DDTA2 onto C2
 * DDTA2 takes bp1 on both minus inputs, so bp = -2 bp1 and TA2 needs half the gm; its DDA noise then
 * sees a signal gain of two
-*        yp1  yp2  yn1  yn2  fb   ref  w    o    iset  ib  rst linear vdd vss
-xddta1   vr   lp1  vin  bp1  hp   vcm  hp   bp1  iset1 ib1 rst vdd    vdd vss ddta
-xddta2   vcm  vcm  bp1  bp1  bp   vcm  bp   lp1  iset2 ib2 rst vss    vdd vss ddta
+*        yp1  yp2  yn1  yn2  fb   ref  w    o    iset  ib  rst vdd vss
+xddta1   vr   lp1  vin  bp1  hp   vcm  hp   bp1  iset1 ib1 rst vdd vss ddta
+xddta2   vcm  vcm  bp1  bp1  bp   vcm  bp   lp1  iset2 ib2 rst vdd vss ddta
 
-* shadow amplifiers A1 = gm3 R1 and A2 = gm4 R1 share R1; TA4 sees lp (Q vin) like TA1
-xddta3   bp1  vcm  vcm  vcm  w3   vcm  w3   vr   iset3 ib3 rst vss    vdd vss ddta
-xddta4   vcm  vcm  lp1  vcm  lp   vcm  lp   vr   iset4 ib4 rst vdd    vdd vss ddta
+* shadow amplifiers A1 = gm3 R1 and A2 = gm4 R1 share R1
+xddta3   bp1  vcm  vcm  vcm  w3   vcm  w3   vr   iset3 ib3 rst vdd vss ddta
+xddta4   vcm  vcm  lp1  vcm  lp   vcm  lp   vr   iset4 ib4 rst vdd vss ddta
 
 * integrator capacitors: 12.9 and 1.7 pF drawn, about 14 and 2.4 pF with the MIGD inputs and TA
 * outputs on each node

@@ -15,7 +15,6 @@ C {opin.sym} -600 280 0 0 {name=p8 lab=o}
 C {iopin.sym} -600 320 0 0 {name=p9 lab=iset}
 C {iopin.sym} -600 360 0 0 {name=p10 lab=ib}
 C {ipin.sym} -600 400 0 0 {name=p11 lab=rst}
-C {ipin.sym} -600 420 0 0 {name=p14 lab=linear}
 C {iopin.sym} -600 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -600 480 0 0 {name=p13 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
