@@ -349,54 +349,54 @@ C {lab_pin.sym} 6180 -700 0 0 {name=l553 lab=ref}
 C {lab_pin.sym} 6220 -670 0 1 {name=l554 lab=ta_sc}
 C {lab_pin.sym} 6220 -700 0 1 {name=l555 lab=vss}
 T {6 units, centre pair} 6140 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -200 0 0 {name=M73 l=2u w=4u ng=1 m=51 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -200 0 0 {name=M73 l=2u w=4u ng=1 m=37 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -230 0 1 {name=l556 lab=iset}
 C {lab_pin.sym} 4180 -200 0 0 {name=l557 lab=iset}
 C {lab_pin.sym} 4220 -170 0 1 {name=l558 lab=ta_id}
 C {lab_pin.sym} 4220 -200 0 1 {name=l559 lab=vss}
-T {iset diode top, 51 units} 4140 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=M50 l=8u w=1u ng=1 m=51 model=sg13_lv_nmos spiceprefix=X}
+T {iset diode top, 37 tail units} 4140 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=M50 l=8u w=1u ng=1 m=37 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 170 0 1 {name=l560 lab=ta_id}
 C {lab_pin.sym} 4180 200 0 0 {name=l561 lab=iset}
 C {lab_pin.sym} 4220 230 0 1 {name=l562 lab=ta_rs}
 C {lab_pin.sym} 4220 200 0 1 {name=l563 lab=vss}
-T {iset diode, long L against DIBL} 4140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -200 0 0 {name=M74 l=2u w=4u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+T {iset diode, the tails' own units, 1:1} 4140 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -200 0 0 {name=M74 l=2u w=4u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 -230 0 1 {name=l564 lab=ta_sa}
 C {lab_pin.sym} 4580 -200 0 0 {name=l565 lab=iset}
 C {lab_pin.sym} 4620 -170 0 1 {name=l566 lab=ta_ta}
 C {lab_pin.sym} 4620 -200 0 1 {name=l567 lab=vss}
-T {tail top, 7 units} 4540 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 200 0 0 {name=M51 l=8u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+T {tail top, 14 units} 4540 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 200 0 0 {name=M51 l=8u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 170 0 1 {name=l568 lab=ta_ta}
 C {lab_pin.sym} 4580 200 0 0 {name=l569 lab=iset}
 C {lab_pin.sym} 4620 230 0 1 {name=l570 lab=vss}
 C {lab_pin.sym} 4620 200 0 1 {name=l571 lab=vss}
-T {outer tail, 7/51 of iset} 4540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -200 0 0 {name=M76 l=2u w=4u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+T {outer tail, 14/37 of iset} 4540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -200 0 0 {name=M76 l=2u w=4u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 -230 0 1 {name=l572 lab=ta_sb}
 C {lab_pin.sym} 4980 -200 0 0 {name=l573 lab=iset}
 C {lab_pin.sym} 5020 -170 0 1 {name=l574 lab=ta_tb}
 C {lab_pin.sym} 5020 -200 0 1 {name=l575 lab=vss}
-T {tail top, 7 units} 4940 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 200 0 0 {name=M53 l=8u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+T {tail top, 14 units} 4940 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 200 0 0 {name=M53 l=8u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 170 0 1 {name=l576 lab=ta_tb}
 C {lab_pin.sym} 4980 200 0 0 {name=l577 lab=iset}
 C {lab_pin.sym} 5020 230 0 1 {name=l578 lab=vss}
 C {lab_pin.sym} 5020 200 0 1 {name=l579 lab=vss}
-T {outer tail, 7/51 of iset} 4940 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -200 0 0 {name=M75 l=2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+T {outer tail, 14/37 of iset} 4940 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -200 0 0 {name=M75 l=2u w=4u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 -230 0 1 {name=l580 lab=ta_sc}
 C {lab_pin.sym} 5380 -200 0 0 {name=l581 lab=iset}
 C {lab_pin.sym} 5420 -170 0 1 {name=l582 lab=ta_tc}
 C {lab_pin.sym} 5420 -200 0 1 {name=l583 lab=vss}
-T {tail top, 5 units} 5340 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 200 0 0 {name=M52 l=8u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+T {tail top, 9 units} 5340 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 200 0 0 {name=M52 l=8u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 170 0 1 {name=l584 lab=ta_tc}
 C {lab_pin.sym} 5380 200 0 0 {name=l585 lab=iset}
 C {lab_pin.sym} 5420 230 0 1 {name=l586 lab=vss}
 C {lab_pin.sym} 5420 200 0 1 {name=l587 lab=vss}
-T {centre tail, weight 5/7} 5340 250 0 0 0.2 0.2 {}
+T {centre tail, weight 9/14} 5340 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -200 0 0 {name=M69 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5820 -230 0 1 {name=l588 lab=ta_nd}
 C {lab_pin.sym} 5780 -200 0 0 {name=l589 lab=ta_nd}

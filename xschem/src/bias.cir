@@ -6,12 +6,12 @@ CW1 ibias vss 10f $ wire load estimate
 * nmos sinks, same stack as the reference
 XMNP pg ibias xp vss sg13_lv_nmos w=20u l=4u ng=2 m=2 $ cascode, keeps 5% to 0.15 V
 XMNPL xp ibias vss vss sg13_lv_nmos w=2.5u l=10u ng=1 m=2 $ 2 units, 0.25 uA pmos branch
-XMND idac ibias xd vss sg13_lv_nmos w=20u l=4u ng=2 m=6 $ cascode
-XMNDL xd ibias vss vss sg13_lv_nmos w=2.5u l=10u ng=1 m=6 $ 6 units, idac 0.75 uA
-XMNA1 ia1 ibias xa1 vss sg13_lv_nmos w=18.96u l=4u ng=2 m=8 $ cascode, scaled with its lower device
-XMNA1L xa1 ibias vss vss sg13_lv_nmos w=2.37u l=10u ng=1 m=8 $ W trimmed in sim for 0.936 uA
-XMNA2 ia2 ibias xa2 vss sg13_lv_nmos w=18.96u l=4u ng=2 m=4 $ cascode
-XMNA2L xa2 ibias vss vss sg13_lv_nmos w=2.37u l=10u ng=1 m=4 $ half of ia1, 0.468 uA
+XMND idac ibias xd vss sg13_lv_nmos w=20u l=4u ng=2 m=2 $ cascode
+XMNDL xd ibias vss vss sg13_lv_nmos w=2.5u l=10u ng=1 m=2 $ 2 units, idac 0.25 uA
+XMNA1 ia1 ibias xa1 vss sg13_lv_nmos w=18.96u l=4u ng=2 m=3 $ cascode, scaled with its lower device
+XMNA1L xa1 ibias vss vss sg13_lv_nmos w=2.37u l=10u ng=1 m=3 $ W trimmed in sim, 0.35 uA for the 1:1 diode
+XMNA2 ia2 ibias xa2 vss sg13_lv_nmos w=9.48u l=4u ng=2 m=3 $ cascode, half width
+XMNA2L xa2 ibias vss vss sg13_lv_nmos w=1.185u l=10u ng=1 m=3 $ half of ia1, 0.175 uA
 * pmos sources
 XMP0 pg pg vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=2 $ diode, 2 units of 125 nA
 XMP1 ib1 pg vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=8 $ 8 units, 1.0 uA

@@ -1,6 +1,6 @@
 .subckt dac6 d0 d1 d2 d3 d4 d5 rnd iref iset1 iset2 vdd vss
 * reference diode
-XMREF iref iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=30 $ 30 units, takes idac 0.75 uA
+XMREF iref iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=27 $ 27 units, takes idac 0.25 uA
 CW1 iref vss 20f $ wire load estimate
 * switch drivers
 XMId0 d0b d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ min L, lowest off current
@@ -31,7 +31,7 @@ XMIrnd rndb rnd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ min L, lowest off
 XMIPrnd rndb rnd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 $ L 0.5u, low off current
 XMJrnd rndp rndb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ min L, lowest off current
 XMJPrnd rndp rndb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 $ L 0.5u, low off current
-* iset1 array, 25 nA unit
+* iset1 array, 9.3 nA unit
 XMU1F n1f iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=44 $ 44 fixed units, WL for DNL
 XMS1F iset1 vss n1f vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=44 $ always on, same drop as a switch
 XMU1d0 n1d0 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=1 $ 1 unit, one draw per m
@@ -56,29 +56,29 @@ XMU1rnd n1rnd iref vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1 $ half unit
 XMS1rnd iset1 rndb n1rnd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 $ half width, same density
 XMD1rnd vss rndp n1rnd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 $ dump, matches the output switch
 CW2 iset1 vss 10f $ wire load estimate
-* iset2 array, 100 nA unit
-XMU2F n2f iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=176 $ 44 fixed units, WL for DNL
-XMS2F iset2 vss n2f vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=44 $ always on, same drop as a switch
-XMU2d0 n2d0 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=4 $ 1 unit, one draw per m
-XMS2d0 iset2 d0b n2d0 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=1 $ m scales with weight, equal vds
-XMD2d0 vss d0p n2d0 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=1 $ dump, matches the output switch
-XMU2d1 n2d1 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=8 $ 2 units, one draw per m
-XMS2d1 iset2 d1b n2d1 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=2 $ m scales with weight, equal vds
-XMD2d1 vss d1p n2d1 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=2 $ dump, matches the output switch
-XMU2d2 n2d2 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=16 $ 4 units, one draw per m
-XMS2d2 iset2 d2b n2d2 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=4 $ m scales with weight, equal vds
-XMD2d2 vss d2p n2d2 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=4 $ dump, matches the output switch
-XMU2d3 n2d3 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=32 $ 8 units, one draw per m
-XMS2d3 iset2 d3b n2d3 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=8 $ m scales with weight, equal vds
-XMD2d3 vss d3p n2d3 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=8 $ dump, matches the output switch
-XMU2d4 n2d4 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=64 $ 16 units, one draw per m
-XMS2d4 iset2 d4b n2d4 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=16 $ m scales with weight, equal vds
-XMD2d4 vss d4p n2d4 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=16 $ dump, matches the output switch
-XMU2d5 n2d5 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=128 $ 32 units, one draw per m
-XMS2d5 iset2 d5b n2d5 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=32 $ m scales with weight, equal vds
-XMD2d5 vss d5p n2d5 vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=32 $ dump, matches the output switch
-XMU2rnd n2rnd iref vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=4 $ half unit
-XMS2rnd iset2 rndb n2rnd vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=1 $ half width, same density
-XMD2rnd vss rndp n2rnd vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=1 $ dump, matches the output switch
+* iset2 array, 18.5 nA unit, twice iset1 for TA2
+XMU2F n2f iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=88 $ 44 fixed units, WL for DNL
+XMS2F iset2 vss n2f vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=44 $ always on, same drop as a switch
+XMU2d0 n2d0 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=2 $ 1 unit, one draw per m
+XMS2d0 iset2 d0b n2d0 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=1 $ m scales with weight, equal vds
+XMD2d0 vss d0p n2d0 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=1 $ dump, matches the output switch
+XMU2d1 n2d1 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=4 $ 2 units, one draw per m
+XMS2d1 iset2 d1b n2d1 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=2 $ m scales with weight, equal vds
+XMD2d1 vss d1p n2d1 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=2 $ dump, matches the output switch
+XMU2d2 n2d2 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=8 $ 4 units, one draw per m
+XMS2d2 iset2 d2b n2d2 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=4 $ m scales with weight, equal vds
+XMD2d2 vss d2p n2d2 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=4 $ dump, matches the output switch
+XMU2d3 n2d3 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=16 $ 8 units, one draw per m
+XMS2d3 iset2 d3b n2d3 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=8 $ m scales with weight, equal vds
+XMD2d3 vss d3p n2d3 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=8 $ dump, matches the output switch
+XMU2d4 n2d4 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=32 $ 16 units, one draw per m
+XMS2d4 iset2 d4b n2d4 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=16 $ m scales with weight, equal vds
+XMD2d4 vss d4p n2d4 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=16 $ dump, matches the output switch
+XMU2d5 n2d5 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=64 $ 32 units, one draw per m
+XMS2d5 iset2 d5b n2d5 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=32 $ m scales with weight, equal vds
+XMD2d5 vss d5p n2d5 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=32 $ dump, matches the output switch
+XMU2rnd n2rnd iref vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=2 $ half unit
+XMS2rnd iset2 rndb n2rnd vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1 $ half width, same density
+XMD2rnd vss rndp n2rnd vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1 $ dump, matches the output switch
 CW3 iset2 vss 10f $ wire load estimate
 .ends
