@@ -156,3 +156,25 @@ The FSM counted two clock edges for one
    An adc_bridge with in_low below in_high passes the clock through X, and Verilog takes both 0 to X and
    X to 1 as posedges, so DONE came at 230 us instead of 276 us. Every input bridge now has one
    threshold (0.45 V).
+
+Corners issue, first pass
+-------------------------
+
+Comparator clock edges still stop ngspice
+   A 40 us transient of the whole IP with the clock running and no tone stopped with "timestep too
+   small" 0.29 us after a rising edge at tt, which is where the comparator's 300 ns delayed clock
+   ramps into its static gates. `set ngdebug` printed only "node vin is nan", the first unknown of the
+   node list. The same deck with the comparator taken out ran to its end. The comparator's timing is
+   being redesigned with regenerated edges; the fix is not in yet.
+
+TA iset diode wasted most of iset
+   The tails took 19 of the diode's 51 units. The diode is now 37 tail units with the same stack, so
+   all of iset reaches the tails, and the DAC unit fell to about 9.3 nA. The first rescale used the old
+   19/51 fraction and left the trim code at 35 (filter bench, tt), because the 14:9:14 triplet weights
+   give a different gm per unit of tail current.
+
+Two TA settings in one cell did not track
+   A second, lightly degenerated TA behind a strap was tried for TA2. Its gm against the multi-tanh
+   triplet's moved from 0.75 to 0.90 across the corners at equal current, against the one or two
+   percent that gm2/gm1 allows. The strap was dropped, since the rewired DDTA2 needs only half of TA2's
+   gm and the triplet with tail weights 14:9:14 compresses about 0.2% at 30 mV.
