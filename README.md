@@ -34,7 +34,7 @@ stay put while f0 moves. A1 and A2 are 3-bit pin codes (0.05 and 0.025 per step)
 
 ## Calibration
 
-The bench (or the receiver) feeds a 250 kHz tone of 40 mVpp through 1 kOhm into vin, with a clock whose
+The bench (or the receiver) feeds a 250 kHz tone of 20 mVpp through 1 kOhm into vin, with a clock whose
 rising edge sits on the tone's rising zero crossing. At f0 the bandpass output bp is in phase with its
 input. The SAR FSM tries each DAC bit MSB first, waits ten reference periods for the biquad to settle, and
 keeps the bit when the majority of the comparator's last three decisions says f0 is still below the tone.
