@@ -178,3 +178,20 @@ Two TA settings in one cell did not track
    triplet's moved from 0.75 to 0.90 across the corners at equal current, against the one or two
    percent that gm2/gm1 allows. The strap was dropped, since the rewired DDTA2 needs only half of TA2's
    gm and the triplet with tail weights 14:9:14 compresses about 0.2% at 30 mV.
+
+Self-timed comparator still stops the transient (open)
+   A first self-timed comparator (no RC delays, the evaluation enabled from the hold switch's own
+   gate, completion taken when the SR latch agrees with the winning output, hold A freed by a Schmitt
+   stage once the tail is back at vss) was tried outside main. Its own block bench stopped with
+   "timestep too small" at 52, 162 and 200 us (tt, slow_cold, fast_hot), and the whole-circuit cal at
+   slow_cold stopped at 16 us. `set ngdebug` named only ibias, the first unknown. The saved nodes show
+   the StrongARM regenerating from nearly equal inputs at each stop, where the latch's time constant
+   (about 5 ns) is shorter than the steps ngspice takes. Taking completion from either output alone
+   gave wrong decisions at 30 mV at fast_hot, because the reset pulled the winning output down before
+   the latch flipped. The cell in main is still the RC-timed one.
+
+Start-up settling counts the hold switch's kick
+   With settle_us taken against each node's own value at the end of a 60 us run and the clock
+   running (tried outside main), tt gave 47 us: lp, lp1 and hp settled in 22 to 25 us and the class-AB
+   gates in about 3.3 us, but each falling edge kicks bp by about 2.5 mV for 20 ns when a 6/0.5 um hold
+   switch reconnects. A smaller hold switch is the candidate fix; it is not in yet.
