@@ -195,3 +195,21 @@ Start-up settling counts the hold switch's kick
    running (tried outside main), tt gave 47 us: lp, lp1 and hp settled in 22 to 25 us and the class-AB
    gates in about 3.3 us, but each falling edge kicks bp by about 2.5 mV for 20 ns when a 6/0.5 um hold
    switch reconnects. A smaller hold switch is the candidate fix; it is not in yet.
+
+Split MIGD elements stop Newton at slow_cold (open)
+   A DDA half with split MIGD elements (two 8/0.3 um PMOS halves, m=2, gate and well on their
+   midpoint), a four-unit 8/1 um input pair, the class-AB current from units of the output device and
+   a reset release timed by 0.25 ib into 0.38 pF with Schmitt stages was tried outside main. At tt and
+   fast_hot the filter and loop benches found a Newton operating point (loop margin 63.2 and 67.7 deg),
+   but at slow_cold both fell back to a transient operating point, and so did a single ddta in unity
+   gain. With linear stand-ins of 1 and 100 GOhm it converged, with 1 TOhm it did not. The cut-off
+   elements spread 100 to 400 times in current from tt to slow_cold, the pair's gate leakage about 24
+   times, so ten times the leakage at slow_cold (about 11 GOhm a gate) means about 90 MOhm at tt,
+   which costs noise. Elements four and eight times stronger, an anti-parallel odd element, 4/2 um pair
+   units, nodesets, itl1, itl6 and gmin = 1e-15 each still fell back. The way out is probably an odd
+   element whose strength follows a bias current rather than the corner, or less gate leakage on the
+   pair. The cell in main still has the gate-biased elements.
+
+Loop bench with every loop open at once
+   Opening all four DDA loops together left the other DDAs open-loop at AC driving the filter nodes,
+   and the margins and alpha read nonsense. Each loop is opened alone with the other three closed.
