@@ -25,7 +25,7 @@ First review
      - blocker
      - Tone cut to 40 mVpp. Each TA is linearised by a triplet of offset pairs (multi-tanh) built from one unit, which keeps gm proportional to ISET; C1 and C2 sized for tails near 3 uA.
      - Bench ta_gm (rows ta_compression_hp and ta_compression_bp, every corner); cal code against the filter bench's trim code; cal with the tone doubled (make review).
-     - ta_gm in the full signoff run: 86 mV drop 3.35% (tt), 5.14% (slow_cold), 0.30% (fast_hot); 22 mV drop 0.71, 0.49, 0.48%. Both rows are pending. Cal code 30 and trim code 30 at tt. The cal run with the tone doubled (make review, tt) stopped with "timestep too small" at 260 us, so it gave no code (listed under review_runs).
+     - Clean-clone CI run of commit 35b9f69 (TA tails 14:9:14 over a 1:1 diode, bench still at the old iset values): 86 mV drop 1.67% (tt), 3.10% (slow_cold), -0.38% (fast_hot); 22 mV drop 0.79, 0.59, 0.50%; both rows pending. Cal code 35 and trim code 35 at tt. The earlier full signoff run of the first circuit (commit cfba932): 86 mV drop 3.35% (tt), 5.14% (slow_cold), 0.30% (fast_hot); 22 mV drop 0.71, 0.49, 0.48%. Both rows are pending. Cal code 30 and trim code 30 at tt. The cal run with the tone doubled (make review, tt) stopped with "timestep too small" at 260 us, so it gave no code (listed under review_runs).
    * - DR2
      - bp's DC is vcm less TA2's offset; against mid-rail that costs 1.1 to 2.5% of f0 at slow_cold.
      - blocker
@@ -37,7 +37,7 @@ First review
      - blocker
      - rst enters each ddta. While it is high, switches tie the MIGD gates to ref and fb, the class-AB gate to its bias and o to ref. Reset is held inside the cell until its own ib current exists, then released in turn.
      - Bench startup at every corner; idd_ua in the cal bench at tt.
-     - Bench startup (full signoff run): the class-AB gates are within 0.7 mV 20 us after release, but w3, lp and bp1 are still 7.8, 4.8 and 3.4 mV off the operating point after the 60 us run at tt, because reset stores the DDA offset on the MIGD gates; row pending. idd_ua at tt: 63.4 uA (row pending).
+     - Clean-clone CI run of commit 35b9f69: startup gives no figure (nodes still outside 2 mV at the end of the run at tt and fast_hot, transient-op fallback at slow_cold); idd_ua at tt 47.4 uA (row supply_current met). The earlier full signoff run of the first circuit (commit cfba932): the class-AB gates are within 0.7 mV 20 us after release, but w3, lp and bp1 are still 7.8, 4.8 and 3.4 mV off the operating point after the 60 us run at tt, because reset stores the DDA offset on the MIGD gates; row pending. idd_ua at tt: 63.4 uA (row pending).
    * - DR4
      - Without a precharge TA1 charges C1 from 0 V, about 20 us, and settle_us comes to 35 to 40 us.
      - major
@@ -55,7 +55,7 @@ First review
      - major
      - Per-source budget with DDA2 at 14 uA; the filter bench prints each instance's share.
      - Bench filter, .noise at tt, shares printed by bench/noise_shares.py.
-     - 312 uVrms at tt (row input_noise pending): DDTA2 88%, DDTA1 11%. DDA2 gives about 98 nV/rtHz at ib 1.75 uA and TA2 about 94 nV/rtHz, against 60 and 40 in the budget.
+     - Clean-clone CI run of commit 35b9f69, with DDTA2 at a signal gain of two: 217.7 uVrms at tt (row input_noise met on the schematic), DDTA2 75.6%, DDTA1 23.9%. The first circuit (commit cfba932): 312 uVrms, DDTA2 88%, DDTA1 11%. DDA2 gives about 98 nV/rtHz at ib 1.75 uA and TA2 about 94 nV/rtHz, against 60 and 40 in the budget.
    * - DR7
      - A PMOS TA pair at vcm 0.45 V puts its common source above the 0.9 V rail at slow_cold.
      - blocker
@@ -67,7 +67,7 @@ First review
      - major
      - Q0 set near 4 through C1/C2, A1 at 0.1; a capacitor from w to o in each TA cancels the mirror lag.
      - Bench filter at three corners; Q from the ring-down in the cal bench.
-     - Q 4.94 (tt) and 4.73 (fast_hot) from the filter bench, inside 5 +-5% at tt; slow_cold gives no value (operating point fails, row pending). Ring-down Q 4.94 at tt.
+     - Clean-clone CI run of commit 35b9f69: Q 4.85 (tt) and 4.65 (fast_hot), ring-down Q 4.84 at tt; slow_cold gives no value (operating point fails, row pending). The first circuit (commit cfba932): Q 4.94 (tt) and 4.73 (fast_hot) from the filter bench, inside 5 +-5% at tt; slow_cold gives no value (operating point fails, row pending). Ring-down Q 4.94 at tt.
 
 Second review
 -------------
@@ -87,7 +87,7 @@ Second review
      - major
      - A pseudo-resistor across every divider capacitor, including ref and fb, so each gate sits at the mean of its inputs and the DDA keeps DC feedback; reset keeps w in feedback (dda_g2 tied to fb).
      - Row filter_dc_offset: the largest offset of hp, bp, lp, bp1 and lp1 from vcm at the operating point, which is where the pseudo-resistors settle.
-     - 6.7 mV (tt), 10.9 mV (fast_hot) against 20 mV; slow_cold gives no value (pending). The pseudo-resistors still rectify large swings (listed as ddta_rectification).
+     - Clean-clone CI run of commit 35b9f69: 9.8 mV (tt), 15.7 mV (fast_hot); the first circuit (commit cfba932) gave 6.7 mV (tt), 10.9 mV (fast_hot) against 20 mV; slow_cold gives no value (pending). The pseudo-resistors still rectify large swings (listed as ddta_rectification).
    * - R2-2
      - Q, noise and phase margin can be signed off on schematics although the rows ask for extracted MI-DDTAs.
      - major

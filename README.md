@@ -53,30 +53,30 @@ waiting for pseudo-resistors with time constants of milliseconds.
 
 ## Results
 
-The figures below come from one local `signoff run signoff/digshade.toml` on 2026-12-24 (11.5 minutes
-on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. CI repeats the same run on
-every landing. Unmet rows are listed with their reasons in `signoff/pending`.
+The figures below come from the `signoff run signoff/digshade.toml` inside one `.ci/run` on a clean
+clone of commit 35b9f69 (2026-12-24, 578 s for the benches on 8 cores), on schematics: no block is
+drawn yet, so nothing is extracted. Unmet rows are listed with their reasons in `signoff/pending`.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| cal_typical | f0 within 3%, tt | 0.52% (code 30, f0 251.3 kHz) | met |
-| f0_calibrated | within 3%, every corner | tt 0.52%; slow_cold and fast_hot stop with "timestep too small" | unmet |
+| cal_typical | f0 within 3%, tt | 0.0074% (code 35, f0 250.02 kHz) | met |
+| f0_calibrated | within 3%, every corner | tt 0.0074%; slow_cold and fast_hot stop with "timestep too small" | unmet |
 | f0_calibrated_mismatch | within 3%, 5 samples | every sample stops with "timestep too small" | unmet |
 | done_time | 300 us | 246 us at tt; the other corners stop before DONE | unmet |
-| supply_current | 60 uA, tt | 63.4 uA | unmet |
-| dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.273 LSB | met |
-| q_calibrated | 4.25 to 5.75, every corner | 4.94 (tt), 4.73 (fast_hot), no operating point at slow_cold | unmet |
-| input_noise | 250 uVrms, tt | 312 uVrms | unmet |
-| dda_phase_margin | 55 deg, every corner | 56.4 deg (fast_hot) to 57.6 deg | met on the schematic; the row asks for the extracted DDA |
-| startup | 20 us | no figure: three nodes are still 3.4 to 7.8 mV off the operating point at the end of the 60 us run | unmet |
-| cal_0v85 (stretch) | within 3% at 0.85 V | stops with "timestep too small" | unmet |
+| supply_current | 60 uA, tt | 47.4 uA | met |
+| dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.327 LSB | met |
+| q_calibrated | 4.25 to 5.75, every corner | 4.85 (tt), 4.65 (fast_hot), no operating point at slow_cold | unmet |
+| input_noise | 250 uVrms, tt | 217.7 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
+| dda_phase_margin | 55 deg, every corner | 55.7 (tt), 57.5 (slow_cold), 54.3 deg (fast_hot) | unmet |
+| startup | 20 us | no figure: nodes still outside 2 mV at the end of the 60 us run (tt, fast_hot); transient-op fallback at slow_cold | unmet |
+| cal_0v85 (stretch) | within 3% at 0.85 V | 0.50% (tt), 0.78% (fast_hot); slow_cold stops | unmet |
 | model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
 | fsm_bench, fsm_reset, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | not built |
 
-The calibration at tt settles on the same code (30) as the filter bench's search by AC phase. The
-whole-circuit transient at tt (358 us, about 560 devices, FSM in d_cosim) took 349 s on one ngspice
-thread in a hand run of the deck that signoff writes, with three other simulations sharing the
-machine.
+The calibration at tt settles on the same code (35) as the filter bench's search by AC phase. The
+project's own rows ta_compression_hp and ta_compression_bp (3.10% and 0.79% at worst) and
+filter_dc_offset (9.8 mV at tt, 15.7 mV at fast_hot, no operating point at slow_cold) are pending
+too; the TA bench still feeds the iset of the old 51-unit diode.
 
 ## Using it
 
