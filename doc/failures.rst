@@ -213,3 +213,9 @@ Split MIGD elements stop Newton at slow_cold (open)
 Loop bench with every loop open at once
    Opening all four DDA loops together left the other DDAs open-loop at AC driving the filter nodes,
    and the margins and alpha read nonsense. Each loop is opened alone with the other three closed.
+
+Loop margin fell after the iset rescale (open)
+   dda_loop feeds each cell's iset from a 1 uA source. With the 1:1 iset diode that is about 2.7 times
+   the tail current it was, the heavier TA loads w, and the ib 0.5 uA instance fell to 54.3 deg at
+   fast_hot (clean-clone CI run of commit 35b9f69). The fix is the loop bench with each instance's real
+   iset from the DAC at the calibrated code; it is not in yet.
