@@ -1,109 +1,182 @@
-TA transconductance, describing-function compression and tail headroom of the ddta cell
+TA describing-function gm of the four ddta instances at their swings in the calibrated filter
 
-.param vcm={vdd/2} amp=2m
+* calibrated state at tt: DAC code 35 with the half unit on, A1 code 2; TA4 at A2 code 7, its
+* highest pin code
+.param dac_code = 35
+.param a1_code = 2
+.param a2_code = 7
 
-* supplies, bias and stimulus
-vdd vdd 0 {vdd}
-vref ref 0 {vcm}
-iib vdd ib 1u
-iset vdd iset 1.8u
-* reset held through the operating point and released at a zero crossing of the tone, as on
-* the chip; without it the operating point of the floating gates fails at reltol 1e-5 and
-* ngspice starts from a transient op with the class-AB gate 0.2 V high
-vrst rst 0 pwl(0 {vdd} 1.99u {vdd} 2.01u 0)
-vsig sig 0 dc {vcm} sin({vcm} {amp} 250k 0 0 0)
-rsig sig yp1 1k
+* swings at f0 for the 20 mVpp tone and Q 5.75: hp and lp at Q vin, bp1 at Q vin / Q0, bp twice bp1
+.param vin_peak = 10m
+.param q_cold = 5.75
+.param q_zero = 3.9
+.param swing_hp = {q_cold * vin_peak}
+.param swing_bp1 = {q_cold * vin_peak / q_zero}
+.param swing_bp = {2 * q_cold * vin_peak / q_zero}
+.param swing_lp = {q_cold * vin_peak}
 
-* o held at vcm, so i(vo) is the output current
-vo o 0 {vcm}
-xdut yp1 ref ref ref w ref w o iset ib rst vdd 0 ddta
+* the tones run at this fraction of the swings; 0.1 for the small-signal reference
+.param level = 1
+
+.param vcm = {vdd/2}
+
+* supply, mid-rail and bias reference
+vsup   vdd    0  {vdd}
+vmid   vcm    0  {vcm}
+ibref  vdd    ibias  1u
+
+* DAC and pin codes, static
+vd0    d0     0  {vdd * (dac_code - 2 * floor(dac_code / 2))}
+vd1    d1     0  {vdd * (floor(dac_code / 2) - 2 * floor(dac_code / 4))}
+vd2    d2     0  {vdd * (floor(dac_code / 4) - 2 * floor(dac_code / 8))}
+vd3    d3     0  {vdd * (floor(dac_code / 8) - 2 * floor(dac_code / 16))}
+vd4    d4     0  {vdd * (floor(dac_code / 16) - 2 * floor(dac_code / 32))}
+vd5    d5     0  {vdd * floor(dac_code / 32)}
+vrnd   rnd    0  {vdd}
+va1_0  a1_0   0  {vdd * (a1_code - 2 * floor(a1_code / 2))}
+va1_1  a1_1   0  {vdd * (floor(a1_code / 2) - 2 * floor(a1_code / 4))}
+va1_2  a1_2   0  {vdd * floor(a1_code / 4)}
+va2_0  a2_0   0  {vdd * (a2_code - 2 * floor(a2_code / 2))}
+va2_1  a2_1   0  {vdd * (floor(a2_code / 2) - 2 * floor(a2_code / 4))}
+va2_2  a2_2   0  {vdd * floor(a2_code / 4)}
+
+* bias and current DACs as in the IP
+xbias     ibias ib1 ib2 ib3 ib4 idac ia1 ia2 vdd 0 bias
+xdac      d0 d1 d2 d3 d4 d5 rnd idac iset1 iset2 vdd 0 dac6
+xadac_a1  a1_0 a1_1 a1_2 ia1 iset3 vdd 0 adac3
+xadac_a2  a2_0 a2_1 a2_2 ia2 iset4 vdd 0 adac3
+
+* Reset is held through the operating point and released at a zero crossing of the tone, as on
+* the chip. The MIGD gates have no DC path strong enough for Newton without it.
+vrst   rst_src 0  pwl(0 {vdd} 1.99u {vdd} 2.01u 0)
+rrst   rst_src rst 1k
+
+* tones through 1 kOhm
+vsig1  sig1   0  dc {vcm} sin({vcm} {level * swing_hp} 250k 0 0 0)
+vsig2  sig2   0  dc {vcm} sin({vcm} {level * swing_bp} 250k 0 0 0)
+vsig3  sig3   0  dc {vcm} sin({vcm} {level * swing_bp1} 250k 0 0 0)
+vsig4  sig4   0  dc {vcm} sin({vcm} {level * swing_lp} 250k 0 0 0)
+rsig1  sig1   y1  1k
+rsig2  sig2   y2  1k
+rsig3  sig3   y3  1k
+rsig4  sig4   y4  1k
+
+* Each DDA follows its tone, so w swings as hp, bp, bp1 or lp does. o sits on a zero-volt source
+* to vcm, and its current is the TA output.
+*        yp1 yp2 yn1 yn2 fb  ref w   o   iset   ib   rst vdd vss
+xta1     y1  vcm vcm vcm w1  vcm w1  o1  iset1  ib1  rst vdd 0   ddta
+xta2     y2  vcm vcm vcm w2  vcm w2  o2  iset2  ib2  rst vdd 0   ddta
+xta3     y3  vcm vcm vcm w3  vcm w3  o3  iset3  ib3  rst vdd 0   ddta
+xta4     y4  vcm vcm vcm w4  vcm w4  o4  iset4  ib4  rst vdd 0   ddta
+vo1    o1     vcm  0
+vo2    o2     vcm  0
+vo3    o3     vcm  0
+vo4    o4     vcm  0
+
+* rated next-stage load on each w
+cw1    w1     0  0.5p
+cw2    w2     0  0.5p
+cw3    w3     0  0.5p
+cw4    w4     0  0.5p
 
 .option method=gear reltol=1e-5
 
 .control
 set num_threads=1
 
-* tail headroom at 1.8 uA, worst of the three tail cascodes
+* tail headroom, worst of the three tail stacks of the four TAs
 op
-let m_outer_a=v(xdut.ta_sa)-v(xdut.ta_ta)-@n.xdut.xm74.nsg13_lv_nmos[vdss]
-let m_outer_b=v(xdut.ta_sb)-v(xdut.ta_tb)-@n.xdut.xm76.nsg13_lv_nmos[vdss]
-let m_centre=v(xdut.ta_sc)-v(xdut.ta_tc)-@n.xdut.xm75.nsg13_lv_nmos[vdss]
-let tail_margin_mv=1e3*min(m_outer_a,min(m_outer_b,m_centre))
+let margins = vector(12)
+let margins[0] = v(xta1.ta_sa) - v(xta1.ta_ta) - @n.xta1.xm74.nsg13_lv_nmos[vdss]
+let margins[1] = v(xta1.ta_sb) - v(xta1.ta_tb) - @n.xta1.xm76.nsg13_lv_nmos[vdss]
+let margins[2] = v(xta1.ta_sc) - v(xta1.ta_tc) - @n.xta1.xm75.nsg13_lv_nmos[vdss]
+let margins[3] = v(xta2.ta_sa) - v(xta2.ta_ta) - @n.xta2.xm74.nsg13_lv_nmos[vdss]
+let margins[4] = v(xta2.ta_sb) - v(xta2.ta_tb) - @n.xta2.xm76.nsg13_lv_nmos[vdss]
+let margins[5] = v(xta2.ta_sc) - v(xta2.ta_tc) - @n.xta2.xm75.nsg13_lv_nmos[vdss]
+let margins[6] = v(xta3.ta_sa) - v(xta3.ta_ta) - @n.xta3.xm74.nsg13_lv_nmos[vdss]
+let margins[7] = v(xta3.ta_sb) - v(xta3.ta_tb) - @n.xta3.xm76.nsg13_lv_nmos[vdss]
+let margins[8] = v(xta3.ta_sc) - v(xta3.ta_tc) - @n.xta3.xm75.nsg13_lv_nmos[vdss]
+let margins[9] = v(xta4.ta_sa) - v(xta4.ta_ta) - @n.xta4.xm74.nsg13_lv_nmos[vdss]
+let margins[10] = v(xta4.ta_sb) - v(xta4.ta_tb) - @n.xta4.xm76.nsg13_lv_nmos[vdss]
+let margins[11] = v(xta4.ta_sc) - v(xta4.ta_tc) - @n.xta4.xm75.nsg13_lv_nmos[vdss]
+let tail_margin_mv = 1e3 * vecmin(margins)
 echo "tail_margin_mv = $&tail_margin_mv"
 
-* gm as the fundamental of Io over that of w - ref, four whole periods after two
-* small signal at 1.8 uA
-alterparam amp=2m
-reset
-alter iset dc=1.8u
-tran 4n 24u 0 4n
-let vin_diff=v(w)-v(ref)
-let is1=i(vo)*sin(2*pi*250e3*time)
-let ic1=i(vo)*cos(2*pi*250e3*time)
-let vs1=vin_diff*sin(2*pi*250e3*time)
-let vc1=vin_diff*cos(2*pi*250e3*time)
-meas tran ias integ is1 from=8u to=24u
-meas tran iac integ ic1 from=8u to=24u
-meas tran vas integ vs1 from=8u to=24u
-meas tran vac integ vc1 from=8u to=24u
-let g=sqrt(ias^2+iac^2)/sqrt(vas^2+vac^2)
-set gm_small_1=$&g
-* 86 mV at 1.8 uA
-alterparam amp=86m
-reset
-alter iset dc=1.8u
-tran 4n 24u 0 4n
-let vin_diff=v(w)-v(ref)
-let is1=i(vo)*sin(2*pi*250e3*time)
-let ic1=i(vo)*cos(2*pi*250e3*time)
-let vs1=vin_diff*sin(2*pi*250e3*time)
-let vc1=vin_diff*cos(2*pi*250e3*time)
-meas tran ias integ is1 from=8u to=24u
-meas tran iac integ ic1 from=8u to=24u
-meas tran vas integ vs1 from=8u to=24u
-meas tran vac integ vc1 from=8u to=24u
-let g=sqrt(ias^2+iac^2)/sqrt(vas^2+vac^2)
-set gm_tone_1=$&g
-* small signal at 7.2 uA
-alterparam amp=2m
-reset
-alter iset dc=7.2u
-tran 4n 24u 0 4n
-let vin_diff=v(w)-v(ref)
-let is1=i(vo)*sin(2*pi*250e3*time)
-let ic1=i(vo)*cos(2*pi*250e3*time)
-let vs1=vin_diff*sin(2*pi*250e3*time)
-let vc1=vin_diff*cos(2*pi*250e3*time)
-meas tran ias integ is1 from=8u to=24u
-meas tran iac integ ic1 from=8u to=24u
-meas tran vas integ vs1 from=8u to=24u
-meas tran vac integ vc1 from=8u to=24u
-let g=sqrt(ias^2+iac^2)/sqrt(vas^2+vac^2)
-set gm_small_4=$&g
-* 22 mV at 7.2 uA
-alterparam amp=22m
-reset
-alter iset dc=7.2u
-tran 4n 24u 0 4n
-let vin_diff=v(w)-v(ref)
-let is1=i(vo)*sin(2*pi*250e3*time)
-let ic1=i(vo)*cos(2*pi*250e3*time)
-let vs1=vin_diff*sin(2*pi*250e3*time)
-let vc1=vin_diff*cos(2*pi*250e3*time)
-meas tran ias integ is1 from=8u to=24u
-meas tran iac integ ic1 from=8u to=24u
-meas tran vas integ vs1 from=8u to=24u
-meas tran vac integ vc1 from=8u to=24u
-let g=sqrt(ias^2+iac^2)/sqrt(vas^2+vac^2)
-set gm_tone_4=$&g
+* tail currents, which the 1:1 iset diode makes equal to each iset
+let iset1_ua = 1e6 * (@n.xta1.xm51.nsg13_lv_nmos[ids] + @n.xta1.xm53.nsg13_lv_nmos[ids] + @n.xta1.xm52.nsg13_lv_nmos[ids])
+let iset2_ua = 1e6 * (@n.xta2.xm51.nsg13_lv_nmos[ids] + @n.xta2.xm53.nsg13_lv_nmos[ids] + @n.xta2.xm52.nsg13_lv_nmos[ids])
+let iset3_ua = 1e6 * (@n.xta3.xm51.nsg13_lv_nmos[ids] + @n.xta3.xm53.nsg13_lv_nmos[ids] + @n.xta3.xm52.nsg13_lv_nmos[ids])
+let iset4_ua = 1e6 * (@n.xta4.xm51.nsg13_lv_nmos[ids] + @n.xta4.xm53.nsg13_lv_nmos[ids] + @n.xta4.xm52.nsg13_lv_nmos[ids])
+echo "ta1_tail_ua = $&iset1_ua"
+echo "ta2_tail_ua = $&iset2_ua"
+echo "ta3_tail_ua = $&iset3_ua"
+echo "ta4_tail_ua = $&iset4_ua"
 
-let gm_us=1e6*$gm_small_1
-let gm_drop_86mv_pct=100*(1-$gm_tone_1/$gm_small_1)
-let gm_drop_22mv_pct=100*(1-$gm_tone_4/$gm_small_4)
-let gm_ratio=$gm_small_4/$gm_small_1
-echo "gm_us = $&gm_us"
-echo "gm_drop_86mv_pct = $&gm_drop_86mv_pct"
-echo "gm_drop_22mv_pct = $&gm_drop_22mv_pct"
-echo "gm_ratio = $&gm_ratio"
+* The gm is the fundamental of the o current over that of w - vcm, taken over four whole periods
+* once the release has settled. The first run is the small-signal reference at a tenth of each
+* swing, where the compression is a hundredth of that at the swing. Results go to shell variables
+* because each transient opens a new plot.
+set tails = ( "$&iset1_ua" "$&iset2_ua" "$&iset3_ua" "$&iset4_ua" )
+set pass = small
+foreach scale 0.1 1
+  alterparam level = $scale
+  reset
+  tran 4n 24u 0 4n
+  foreach ta 1 2 3 4
+    let vin_diff = v(w$ta) - v(vcm)
+    let iout = i(vo$ta)
+    let is1 = iout * sin(2 * pi * 250e3 * time)
+    let ic1 = iout * cos(2 * pi * 250e3 * time)
+    let vs1 = vin_diff * sin(2 * pi * 250e3 * time)
+    let vc1 = vin_diff * cos(2 * pi * 250e3 * time)
+    meas tran ias integ is1 from=8u to=24u
+    meas tran iac integ ic1 from=8u to=24u
+    meas tran vas integ vs1 from=8u to=24u
+    meas tran vac integ vc1 from=8u to=24u
+    meas tran imean avg iout from=8u to=24u
+    meas tran wmean avg vin_diff from=8u to=24u
+    meas tran imax max iout from=8u to=24u
+    meas tran imin min iout from=8u to=24u
+    let g = sqrt(ias^2 + iac^2) / sqrt(vas^2 + vac^2)
+    let up = imax - imean
+    let down = imean - imin
+    let peak = (up + down + abs(up - down)) / 2 / ($tails[$ta] * 1e-6)
+    set gm_$pass$ta = "$&g"
+    set peak_$pass$ta = "$&peak"
+    set w_$pass$ta = "$&wmean"
+  end
+  set pass = tone
+end
+
+* a rectified offset can raise the apparent gm as well as lower it, so the change is unsigned
+let ta1_gm_us = 1e6 * $gm_small1
+let ta2_gm_us = 1e6 * $gm_small2
+let ta3_gm_us = 1e6 * $gm_small3
+let ta4_gm_us = 1e6 * $gm_small4
+let ta1_gm_change_pct = 100 * abs(1 - $gm_tone1 / $gm_small1)
+let ta2_gm_change_pct = 100 * abs(1 - $gm_tone2 / $gm_small2)
+let ta3_gm_change_pct = 100 * abs(1 - $gm_tone3 / $gm_small3)
+let ta4_gm_change_pct = 100 * abs(1 - $gm_tone4 / $gm_small4)
+echo "ta1_gm_us = $&ta1_gm_us"
+echo "ta2_gm_us = $&ta2_gm_us"
+echo "ta3_gm_us = $&ta3_gm_us"
+echo "ta4_gm_us = $&ta4_gm_us"
+echo "ta1_gm_change_pct = $&ta1_gm_change_pct"
+echo "ta2_gm_change_pct = $&ta2_gm_change_pct"
+echo "ta3_gm_change_pct = $&ta3_gm_change_pct"
+echo "ta4_gm_change_pct = $&ta4_gm_change_pct"
+* the DC that the MIGD elements add to w at the swing, against the small-signal run
+let ta1_w_shift_mv = 1e3 * ($w_tone1 - $w_small1)
+let ta2_w_shift_mv = 1e3 * ($w_tone2 - $w_small2)
+let ta3_w_shift_mv = 1e3 * ($w_tone3 - $w_small3)
+let ta4_w_shift_mv = 1e3 * ($w_tone4 - $w_small4)
+echo "ta1_w_shift_mv = $&ta1_w_shift_mv"
+echo "ta2_w_shift_mv = $&ta2_w_shift_mv"
+echo "ta3_w_shift_mv = $&ta3_w_shift_mv"
+echo "ta4_w_shift_mv = $&ta4_w_shift_mv"
+echo "ta1_peak_to_tail = $peak_tone1"
+echo "ta2_peak_to_tail = $peak_tone2"
+echo "ta3_peak_to_tail = $peak_tone3"
+echo "ta4_peak_to_tail = $peak_tone4"
 .endc
 .end
