@@ -61,17 +61,22 @@ rsig2  sig2   y2  1k
 rsig3  sig3   y3  1k
 rsig4  sig4   y4  1k
 
-* Each DDA follows its tone, so w swings as hp, bp, bp1 or lp does. o sits on a zero-volt source
-* to vcm, and its current is the TA output.
+* Each DDA follows its tone, so w swings as hp, bp, bp1 or lp does, and a zero-volt source in o
+* reads the TA output current. In the filter TA1 and TA2 integrate onto C1 and C2, so their mean
+* output current is zero and their inputs stay centred whatever DC the MIGD elements add to w. We
+* keep that here by feeding o back to yn2 across a capacitor of about 8 us time constant. TA3 and
+* TA4 drive R1, which closes no such loop, so their o sits at vcm and their w keeps that DC.
 *        yp1 yp2 yn1 yn2 fb  ref w   o   iset   ib   rst vdd vss
-xta1     y1  vcm vcm vcm w1  vcm w1  o1  iset1  ib1  rst vdd 0   ddta
-xta2     y2  vcm vcm vcm w2  vcm w2  o2  iset2  ib2  rst vdd 0   ddta
+xta1     y1  vcm vcm oc1 w1  vcm w1  o1  iset1  ib1  rst vdd 0   ddta
+xta2     y2  vcm vcm oc2 w2  vcm w2  o2  iset2  ib2  rst vdd 0   ddta
 xta3     y3  vcm vcm vcm w3  vcm w3  o3  iset3  ib3  rst vdd 0   ddta
 xta4     y4  vcm vcm vcm w4  vcm w4  o4  iset4  ib4  rst vdd 0   ddta
-vo1    o1     vcm  0
-vo2    o2     vcm  0
+vo1    o1     oc1  0
+vo2    o2     oc2  0
 vo3    o3     vcm  0
 vo4    o4     vcm  0
+cs1    oc1    vcm  40p
+cs2    oc2    vcm  80p
 
 * rated next-stage load on each w
 cw1    w1     0  0.5p
@@ -113,15 +118,15 @@ echo "ta3_tail_ua = $&iset3_ua"
 echo "ta4_tail_ua = $&iset4_ua"
 
 * The gm is the fundamental of the o current over that of w - vcm, taken over four whole periods
-* once the release has settled. The first run is the small-signal reference at a tenth of each
-* swing, where the compression is a hundredth of that at the swing. Results go to shell variables
-* because each transient opens a new plot.
+* once the release and the loops on TA1 and TA2 have settled. The first run is the small-signal
+* reference at a tenth of each swing, where the compression is a hundredth of that at the swing.
+* Results go to shell variables because each transient opens a new plot.
 set tails = ( "$&iset1_ua" "$&iset2_ua" "$&iset3_ua" "$&iset4_ua" )
 set pass = small
 foreach scale 0.1 1
   alterparam level = $scale
   reset
-  tran 4n 24u 0 4n
+  tran 4n 56u 0 4n
   foreach ta 1 2 3 4
     let vin_diff = v(w$ta) - v(vcm)
     let iout = i(vo$ta)
@@ -129,14 +134,14 @@ foreach scale 0.1 1
     let ic1 = iout * cos(2 * pi * 250e3 * time)
     let vs1 = vin_diff * sin(2 * pi * 250e3 * time)
     let vc1 = vin_diff * cos(2 * pi * 250e3 * time)
-    meas tran ias integ is1 from=8u to=24u
-    meas tran iac integ ic1 from=8u to=24u
-    meas tran vas integ vs1 from=8u to=24u
-    meas tran vac integ vc1 from=8u to=24u
-    meas tran imean avg iout from=8u to=24u
-    meas tran wmean avg vin_diff from=8u to=24u
-    meas tran imax max iout from=8u to=24u
-    meas tran imin min iout from=8u to=24u
+    meas tran ias integ is1 from=40u to=56u
+    meas tran iac integ ic1 from=40u to=56u
+    meas tran vas integ vs1 from=40u to=56u
+    meas tran vac integ vc1 from=40u to=56u
+    meas tran imean avg iout from=40u to=56u
+    meas tran wmean avg vin_diff from=40u to=56u
+    meas tran imax max iout from=40u to=56u
+    meas tran imin min iout from=40u to=56u
     let g = sqrt(ias^2 + iac^2) / sqrt(vas^2 + vac^2)
     let up = imax - imean
     let down = imean - imin
@@ -144,6 +149,8 @@ foreach scale 0.1 1
     set gm_$pass$ta = "$&g"
     set peak_$pass$ta = "$&peak"
     set w_$pass$ta = "$&wmean"
+    let swing = 2 * sqrt(vas^2 + vac^2) / 16e-6
+    set swing_$pass$ta = "$&swing"
   end
   set pass = tone
 end
@@ -165,6 +172,17 @@ echo "ta1_gm_change_pct = $&ta1_gm_change_pct"
 echo "ta2_gm_change_pct = $&ta2_gm_change_pct"
 echo "ta3_gm_change_pct = $&ta3_gm_change_pct"
 echo "ta4_gm_change_pct = $&ta4_gm_change_pct"
+
+* the swing that each TA saw, a little low on TA1 and TA2 with their loops
+let ta1_swing_mv = 1e3 * $swing_tone1
+let ta2_swing_mv = 1e3 * $swing_tone2
+let ta3_swing_mv = 1e3 * $swing_tone3
+let ta4_swing_mv = 1e3 * $swing_tone4
+echo "ta1_swing_mv = $&ta1_swing_mv"
+echo "ta2_swing_mv = $&ta2_swing_mv"
+echo "ta3_swing_mv = $&ta3_swing_mv"
+echo "ta4_swing_mv = $&ta4_swing_mv"
+
 * the DC that the MIGD elements add to w at the swing, against the small-signal run
 let ta1_w_shift_mv = 1e3 * ($w_tone1 - $w_small1)
 let ta2_w_shift_mv = 1e3 * ($w_tone2 - $w_small2)
