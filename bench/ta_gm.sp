@@ -78,7 +78,7 @@ vo4    o4     vcm  0
 cs1    oc1    vcm  40p
 cs2    oc2    vcm  80p
 
-* rated next-stage load on each w
+* 0.5 pF on each w, the rated load of hp, bp and lp
 cw1    w1     0  0.5p
 cw2    w2     0  0.5p
 cw3    w3     0  0.5p
