@@ -1,83 +1,283 @@
-DDA unity-gain loop, broken at fb, phase margin at ib 1.0, 0.5 and 1.75 uA
+Digshade DDA loops, opened one at a time inside the filter, at the trimmed code
 
-vsup vdd 0 {vdd}
-vcm ref 0 {vdd/2}
-vrst rst 0 0
-vinj inj 0 dc 0 ac 1
+* Same wiring as netlist/shadow_bpf.sp, with each DDA loop opened between w and fb. A large inductor
+* closes every loop at DC, so the operating point is the filter's own, and a large capacitor feeds
+* the test signal into fb. Each w keeps a replica of the fb branch, so it sees the load of the
+* closed loop.
 
-* ib 1.0 uA
-ib1 vdd ib1 1.0u
-is1 vdd is1 1u
-xdut1 ref ref ref ref fb1 ref w1 o1 is1 ib1 rst vdd vdd 0 ddta
-ro1 o1 ref 1g
-cl1 w1 0 0.5p
-cn1 w1 0 0.5p
-lb1 w1 fb1 1e5
-cb1 fb1 inj 1m
+vsup   vdd    0  {vdd}
+vmid   vcm    0  {vdd/2}
+ibref  vdd    ibias  1u
 
-* ib 0.5 uA
-ib2 vdd ib2 0.5u
-is2 vdd is2 1u
-xdut2 ref ref ref ref fb2 ref w2 o2 is2 ib2 rst vdd vdd 0 ddta
-ro2 o2 ref 1g
-cl2 w2 0 0.5p
-cn2 w2 0 0.5p
-lb2 w2 fb2 1e5
-cb2 fb2 inj 1m
+* filter input through 1 kOhm, reset released
+vsrcac tone   vcm  dc 0 ac 0
+rsrc   tone   vin  1k
+vrst   rst    0  0
 
-* ib 1.75 uA
-ib3 vdd ib3 1.75u
-is3 vdd is3 1u
-xdut3 ref ref ref ref fb3 ref w3 o3 is3 ib3 rst vdd vdd 0 ddta
-ro3 o3 ref 1g
-cl3 w3 0 0.5p
-cn3 w3 0 0.5p
-lb3 w3 fb3 1e5
-cb3 fb3 inj 1m
+* bias, DAC and shadow DACs as in the IP; code set by the search below
+vd0    d0     0  0
+vd1    d1     0  0
+vd2    d2     0  0
+vd3    d3     0  0
+vd4    d4     0  0
+vd5    d5     0  0
+vrnd   rnd    0  0
+va1_0  a1_0   0  0
+va1_1  a1_1   0  {vdd}
+* A1 code 2, A2 code 0
+va1_2  a1_2   0  0
+va2_0  a2_0   0  0
+va2_1  a2_1   0  0
+va2_2  a2_2   0  0
 
-* the default iteration limit stops the op at slow_cold
-.option itl1=1000 itl6=500
+xbias  ibias ib1 ib2 ib3 ib4 idac ia1 ia2 vdd 0 bias
+xdac   d0 d1 d2 d3 d4 d5 rnd idac iset1 iset2 vdd 0 dac6
+xa1    a1_0 a1_1 a1_2 ia1 iset3 vdd 0 adac3
+xa2    a2_0 a2_1 a2_2 ia2 iset4 vdd 0 adac3
 
-* starting guesses only: the MIGD gates sit only on GOhm pseudo-resistors, and without a hint the
-* op fails at slow_cold
-.nodeset v(xdut1.dda_g1)={vdd/2} v(xdut1.dda_g2)={vdd/2} v(w1)={vdd/2} v(fb1)={vdd/2} v(xdut1.dda_g7)=0.3
-.nodeset v(xdut2.dda_g1)={vdd/2} v(xdut2.dda_g2)={vdd/2} v(w2)={vdd/2} v(fb2)={vdd/2} v(xdut2.dda_g7)=0.3
-.nodeset v(xdut3.dda_g1)={vdd/2} v(xdut3.dda_g2)={vdd/2} v(w3)={vdd/2} v(fb3)={vdd/2} v(xdut3.dda_g7)=0.3
+* the four DDTAs
+*        yp1  yp2  yn1  yn2  fb   ref  w    o    iset  ib  rst linear vdd vss
+xddta1   vr   lp1  vin  bp1  fb1  vcm  hp   bp1  iset1 ib1 rst vdd    vdd 0   ddta
+xddta2   vcm  vcm  bp1  bp1  fb2  vcm  bp   lp1  iset2 ib2 rst 0      vdd 0   ddta
+xddta3   bp1  vcm  vcm  vcm  fb3  vcm  w3   vr   iset3 ib3 rst 0      vdd 0   ddta
+xddta4   vcm  vcm  lp1  vcm  fb4  vcm  lp   vr   iset4 ib4 rst vdd    vdd 0   ddta
+
+* integrator capacitors and R1, as in the filter
+xc1      bp1  0  cap_cmim w=32.7u l=32.7u m=8
+xc2      lp1  0  cap_cmim w=22.9u l=22.9u m=2
+xr1      vr   vcm  0 rppd w=1u l=77u m=1 b=0
+
+* comparator hold on bp, clock parked, and the rated loads
+vclk   clk    0  0
+xcmp   clk bp q vdd 0 cmp
+cbp    bp   0  0.5p
+clp    lp   0  0.5p
+chp    hp   0  0.5p
+
+* loop openings
+lb1    hp   fb1  1e5
+cb1    fb1  inj1 1
+vinj1  inj1 0    dc 0 ac 0
+lb2    bp   fb2  1e5
+cb2    fb2  inj2 1
+vinj2  inj2 0    dc 0 ac 0
+lb3    w3   fb3  1e5
+cb3    fb3  inj3 1
+vinj3  inj3 0    dc 0 ac 0
+lb4    lp   fb4  1e5
+cb4    fb4  inj4 1
+vinj4  inj4 0    dc 0 ac 0
+
+* replica of the fb branch on each w: C6 into a node that carries C4, C5, a copy of the pair's
+* gate and a split element to ref, as the minus gate does; it joins w only while that loop is open.
+* The copy's channel sits in inversion, so it loads w a little more than M2 does.
+.subckt fb_replica w ref vss
+xcf    w    gate  cap_cmim w=18.26u l=18.26u m=1
+xcn1   gate ref   cap_cmim w=18.26u l=18.26u m=1
+xcn2   gate ref   cap_cmim w=18.26u l=18.26u m=1
+xmg    vss  gate  vss vss sg13_lv_nmos w=8u l=1u ng=1 m=4
+xms1   ref  mid   mid mid sg13_lv_pmos w=8u l=0.3u ng=1 m=2
+xms2   gate mid   mid mid sg13_lv_pmos w=8u l=0.3u ng=1 m=2
+.ends fb_replica
+rrep1  hp   rep1 1e12
+xrep1  rep1 vcm  0  fb_replica
+rrep2  bp   rep2 1e12
+xrep2  rep2 vcm  0  fb_replica
+rrep3  w3   rep3 1e12
+xrep3  rep3 vcm  0  fb_replica
+rrep4  lp   rep4 1e12
+xrep4  rep4 vcm  0  fb_replica
+
 
 .control
 op
-ac dec 50 10k 1g
+let high = v(vdd)
+set high = "$&high"
 
-let t1 = -v(w1)/v(fb1)
-let t2 = -v(w2)/v(fb2)
-let t3 = -v(w3)/v(fb3)
-let m1 = db(t1)
-let m2 = db(t2)
-let m3 = db(t3)
-let p1 = 180/pi*cph(t1)
-let p2 = 180/pi*cph(t2)
-let p3 = 180/pi*cph(t3)
+* trim code by the phase of bp at 250 kHz, as the filter bench finds it; the loops are closed for
+* this by shrinking the openings
+alter lb1 = 1e-12
+alter lb2 = 1e-12
+alter lb3 = 1e-12
+alter lb4 = 1e-12
+alter cb1 = 1e-21
+alter cb2 = 1e-21
+alter cb3 = 1e-21
+alter cb4 = 1e-21
+set code = 0
+set weight = 32
+repeat 7
+  if $weight >= 1
+    let trial = $code + $weight
+  else
+    let trial = $code
+  end
+  set trial = "$&trial"
+  let level = (floor($trial / 32) - 2 * floor($trial / 64)) * $high
+  alter vd5 dc = $&level
+  let level = (floor($trial / 16) - 2 * floor($trial / 32)) * $high
+  alter vd4 dc = $&level
+  let level = (floor($trial / 8) - 2 * floor($trial / 16)) * $high
+  alter vd3 dc = $&level
+  let level = (floor($trial / 4) - 2 * floor($trial / 8)) * $high
+  alter vd2 dc = $&level
+  let level = (floor($trial / 2) - 2 * floor($trial / 4)) * $high
+  alter vd1 dc = $&level
+  let level = ($trial - 2 * floor($trial / 2)) * $high
+  alter vd0 dc = $&level
+  if $weight >= 1
+    alter vsrcac acmag = 1
+    ac lin 1 250k 250k
+    let phase = ph(v(bp))
+    if phase < 0
+      set code = $trial
+    end
+    let half = floor($weight / 2)
+    set weight = "$&half"
+  end
+end
+alter vrnd dc = $high
+alter vsrcac acmag = 0
+echo "trim_code = $code"
 
-meas ac u1 when m1=0 fall=1
-meas ac u2 when m2=0 fall=1
-meas ac u3 when m3=0 fall=1
-meas ac ph1 find p1 when m1=0 fall=1
-meas ac ph2 find p2 when m2=0 fall=1
-meas ac ph3 find p3 when m3=0 fall=1
+* open one loop at a time, the other three closed, and measure it
+* DDTA1
+alter lb1 = 1e5
+alter cb1 = 1
+alter rrep1 = 1e-3
+alter vinj1 acmag = 1
+alter lb2 = 1e-12
+alter cb2 = 1e-21
+alter rrep2 = 1e12
+alter vinj2 acmag = 0
+alter lb3 = 1e-12
+alter cb3 = 1e-21
+alter rrep3 = 1e12
+alter vinj3 acmag = 0
+alter lb4 = 1e-12
+alter cb4 = 1e-21
+alter rrep4 = 1e12
+alter vinj4 acmag = 0
+ac dec 40 100k 1g
+let loop_db = db(-v(hp) / v(fb1))
+let loop_deg = 180 / pi * cph(-v(hp) / v(fb1))
+meas ac unity when loop_db = 0 fall = 1
+meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
+let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
+let unity_mhz = unity / 1e6
+set pm1 = "$&margin"
+set ugf1 = "$&unity_mhz"
 
-let pmv = vector(3)
-let pmv[0] = 180 + ph1
-let pmv[1] = 180 + ph2
-let pmv[2] = 180 + ph3
-let pm = vecmin(pmv)
-let ugf = u1/1e6
-let pm_ib1p0 = pmv[0]
-let pm_ib0p5 = pmv[1]
-let pm_ib1p75 = pmv[2]
-echo "pm_ib1p0 = $&pm_ib1p0"
-echo "pm_ib0p5 = $&pm_ib0p5"
-echo "pm_ib1p75 = $&pm_ib1p75"
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf"
+* DDTA2
+alter lb1 = 1e-12
+alter cb1 = 1e-21
+alter rrep1 = 1e12
+alter vinj1 acmag = 0
+alter lb2 = 1e5
+alter cb2 = 1
+alter rrep2 = 1e-3
+alter vinj2 acmag = 1
+alter lb3 = 1e-12
+alter cb3 = 1e-21
+alter rrep3 = 1e12
+alter vinj3 acmag = 0
+alter lb4 = 1e-12
+alter cb4 = 1e-21
+alter rrep4 = 1e12
+alter vinj4 acmag = 0
+ac dec 40 100k 1g
+let loop_db = db(-v(bp) / v(fb2))
+let loop_deg = 180 / pi * cph(-v(bp) / v(fb2))
+meas ac unity when loop_db = 0 fall = 1
+meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
+let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
+let unity_mhz = unity / 1e6
+set pm2 = "$&margin"
+set ugf2 = "$&unity_mhz"
+
+* DDTA3
+alter lb1 = 1e-12
+alter cb1 = 1e-21
+alter rrep1 = 1e12
+alter vinj1 acmag = 0
+alter lb2 = 1e-12
+alter cb2 = 1e-21
+alter rrep2 = 1e12
+alter vinj2 acmag = 0
+alter lb3 = 1e5
+alter cb3 = 1
+alter rrep3 = 1e-3
+alter vinj3 acmag = 1
+alter lb4 = 1e-12
+alter cb4 = 1e-21
+alter rrep4 = 1e12
+alter vinj4 acmag = 0
+ac dec 40 100k 1g
+let loop_db = db(-v(w3) / v(fb3))
+let loop_deg = 180 / pi * cph(-v(w3) / v(fb3))
+meas ac unity when loop_db = 0 fall = 1
+meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
+let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
+let unity_mhz = unity / 1e6
+set pm3 = "$&margin"
+set ugf3 = "$&unity_mhz"
+
+* DDTA4
+alter lb1 = 1e-12
+alter cb1 = 1e-21
+alter rrep1 = 1e12
+alter vinj1 acmag = 0
+alter lb2 = 1e-12
+alter cb2 = 1e-21
+alter rrep2 = 1e12
+alter vinj2 acmag = 0
+alter lb3 = 1e-12
+alter cb3 = 1e-21
+alter rrep3 = 1e12
+alter vinj3 acmag = 0
+alter lb4 = 1e5
+alter cb4 = 1
+alter rrep4 = 1e-3
+alter vinj4 acmag = 1
+ac dec 40 100k 1g
+let loop_db = db(-v(lp) / v(fb4))
+let loop_deg = 180 / pi * cph(-v(lp) / v(fb4))
+meas ac unity when loop_db = 0 fall = 1
+meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
+let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
+let unity_mhz = unity / 1e6
+set pm4 = "$&margin"
+set ugf4 = "$&unity_mhz"
+
+let pmv = vector(4)
+let ugv = vector(4)
+let pmv[0] = $pm1
+let pmv[1] = $pm2
+let pmv[2] = $pm3
+let pmv[3] = $pm4
+let ugv[0] = $ugf1
+let ugv[1] = $ugf2
+let ugv[2] = $ugf3
+let ugv[3] = $ugf4
+let pm_ddta1_deg = pmv[0]
+let pm_ddta2_deg = pmv[1]
+let pm_ddta3_deg = pmv[2]
+let pm_ddta4_deg = pmv[3]
+let pm_deg = vecmin(pmv)
+let worst = 0
+let check = 0
+repeat 4
+  if pmv[check] = pm_deg
+    let worst = check
+  end
+  let check = check + 1
+end
+let ugf_mhz = ugv[worst]
+echo "pm_ddta1_deg = $&pm_ddta1_deg"
+echo "pm_ddta2_deg = $&pm_ddta2_deg"
+echo "pm_ddta3_deg = $&pm_ddta3_deg"
+echo "pm_ddta4_deg = $&pm_ddta4_deg"
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

@@ -18,254 +18,6 @@ C {ipin.sym} -600 400 0 0 {name=p11 lab=rst}
 C {ipin.sym} -600 420 0 0 {name=p14 lab=linear}
 C {iopin.sym} -600 440 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -600 480 0 0 {name=p13 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 -30 0 1 {name=l1 lab=dda_x}
-C {lab_pin.sym} 170 30 0 1 {name=l2 lab=dda_s}
-C {lab_pin.sym} 130 0 0 0 {name=l3 lab=dda_g1}
-C {lab_pin.sym} 170 0 0 1 {name=l4 lab=vss}
-T {M1 gain side, weak inversion, matches M2} 90 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 510 0 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 530 -30 0 1 {name=l5 lab=dda_a}
-C {lab_pin.sym} 530 30 0 1 {name=l6 lab=dda_s}
-C {lab_pin.sym} 490 0 0 0 {name=l7 lab=dda_g2}
-C {lab_pin.sym} 530 0 0 1 {name=l8 lab=vss}
-T {M2 follower side of the FVF, same as M1} 450 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 0 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 890 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 890 30 0 1 {name=l10 lab=dda_s}
-C {lab_pin.sym} 850 0 0 0 {name=l11 lab=dda_a}
-C {lab_pin.sym} 890 0 0 1 {name=l12 lab=vdd}
-T {FVF feedback, about 0.7 ib, short L keeps the local loop fast} 810 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 0 0 0 {name=M4 l=4u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1250 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1250 30 0 1 {name=l14 lab=dda_a}
-C {lab_pin.sym} 1210 0 0 0 {name=l15 lab=dda_pb}
-C {lab_pin.sym} 1250 0 0 1 {name=l16 lab=vdd}
-T {6 units, 1.5 ib, long L lowers its noise} 1170 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 0 0 0 {name=M5 l=4u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1610 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1610 30 0 1 {name=l18 lab=dda_x}
-C {lab_pin.sym} 1570 0 0 0 {name=l19 lab=dda_pb}
-C {lab_pin.sym} 1610 0 0 1 {name=l20 lab=vdd}
-T {6 units, 1.5 ib, load of M1} 1530 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 0 0 0 {name=M6 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1970 30 0 1 {name=l22 lab=w}
-C {lab_pin.sym} 1930 0 0 0 {name=l23 lab=dda_x}
-C {lab_pin.sym} 1970 0 0 1 {name=l24 lab=vdd}
-T {class-AB PMOS, weak inversion for gm, 4 ib} 1890 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2310 0 0 0 {name=M7 l=1u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2330 -30 0 1 {name=l25 lab=w}
-C {lab_pin.sym} 2330 30 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 2290 0 0 0 {name=l27 lab=dda_g7}
-C {lab_pin.sym} 2330 0 0 1 {name=l28 lab=vss}
-T {7 x 2/1, 39 x M22, about 4 ib quiescent} 2250 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2670 0 0 0 {name=M8 l=4u w=4u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2690 -30 0 1 {name=l29 lab=dda_s}
-C {lab_pin.sym} 2690 30 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 2650 0 0 0 {name=l31 lab=ib}
-C {lab_pin.sym} 2690 0 0 1 {name=l32 lab=vss}
-T {7 units, 3.5 ib tail} 2610 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 300 0 0 {name=M9 l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 270 0 1 {name=l33 lab=ib}
-C {lab_pin.sym} 170 330 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 130 300 0 0 {name=l35 lab=ib}
-C {lab_pin.sym} 170 300 0 1 {name=l36 lab=vss}
-T {ib diode, 2 units, long L against DIBL} 90 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 510 300 0 0 {name=M10 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 530 270 0 1 {name=l37 lab=dda_pb}
-C {lab_pin.sym} 530 330 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 490 300 0 0 {name=l39 lab=ib}
-C {lab_pin.sym} 530 300 0 1 {name=l40 lab=vss}
-T {half unit, 0.25 ib to the PMOS diode} 450 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 300 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 890 270 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 890 330 0 1 {name=l42 lab=dda_pb}
-C {lab_pin.sym} 850 300 0 0 {name=l43 lab=dda_pb}
-C {lab_pin.sym} 890 300 0 1 {name=l44 lab=vdd}
-T {PMOS unit diode, 0.25 ib} 810 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1230 300 0 0 {name=C1 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1230 270 0 1 {name=l45 lab=dda_g1}
-C {lab_pin.sym} 1230 330 0 1 {name=l46 lab=yp1}
-T {0.5 pF C_G, alpha about 0.31} 1170 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 300 0 0 {name=M12 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1610 270 0 1 {name=l47 lab=yp1}
-C {lab_pin.sym} 1610 330 0 1 {name=l48 lab=dda_g1}
-C {lab_pin.sym} 1570 300 0 0 {name=l49 lab=dda_vpr}
-C {lab_pin.sym} 1610 300 0 1 {name=l50 lab=ref}
-T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 1530 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 300 0 0 {name=C2 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 270 0 1 {name=l51 lab=dda_g1}
-C {lab_pin.sym} 1950 330 0 1 {name=l52 lab=yp2}
-T {0.5 pF C_G, alpha about 0.31} 1890 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2310 300 0 0 {name=M13 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2330 270 0 1 {name=l53 lab=yp2}
-C {lab_pin.sym} 2330 330 0 1 {name=l54 lab=dda_g1}
-C {lab_pin.sym} 2290 300 0 0 {name=l55 lab=dda_vpr}
-C {lab_pin.sym} 2330 300 0 1 {name=l56 lab=ref}
-T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 2250 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2670 300 0 0 {name=C3 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2670 270 0 1 {name=l57 lab=dda_g1}
-C {lab_pin.sym} 2670 330 0 1 {name=l58 lab=ref}
-T {0.5 pF C_G, alpha about 0.31} 2610 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 600 0 0 {name=M14 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 570 0 1 {name=l59 lab=ref}
-C {lab_pin.sym} 170 630 0 1 {name=l60 lab=dda_g1}
-C {lab_pin.sym} 130 600 0 0 {name=l61 lab=dda_vpr}
-C {lab_pin.sym} 170 600 0 1 {name=l62 lab=ref}
-T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 90 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 510 600 0 0 {name=C4 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 510 570 0 1 {name=l63 lab=dda_g2}
-C {lab_pin.sym} 510 630 0 1 {name=l64 lab=yn1}
-T {0.5 pF C_G, alpha about 0.31} 450 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 600 0 0 {name=M15 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 890 570 0 1 {name=l65 lab=yn1}
-C {lab_pin.sym} 890 630 0 1 {name=l66 lab=dda_g2}
-C {lab_pin.sym} 850 600 0 0 {name=l67 lab=dda_vpr}
-C {lab_pin.sym} 890 600 0 1 {name=l68 lab=ref}
-T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 810 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1230 600 0 0 {name=C5 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1230 570 0 1 {name=l69 lab=dda_g2}
-C {lab_pin.sym} 1230 630 0 1 {name=l70 lab=yn2}
-T {0.5 pF C_G, alpha about 0.31} 1170 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 600 0 0 {name=M16 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1610 570 0 1 {name=l71 lab=yn2}
-C {lab_pin.sym} 1610 630 0 1 {name=l72 lab=dda_g2}
-C {lab_pin.sym} 1570 600 0 0 {name=l73 lab=dda_vpr}
-C {lab_pin.sym} 1610 600 0 1 {name=l74 lab=ref}
-T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 1530 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 600 0 0 {name=C6 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 570 0 1 {name=l75 lab=dda_g2}
-C {lab_pin.sym} 1950 630 0 1 {name=l76 lab=fb}
-T {0.5 pF C_G, alpha about 0.31} 1890 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2310 600 0 0 {name=M17 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2330 570 0 1 {name=l77 lab=fb}
-C {lab_pin.sym} 2330 630 0 1 {name=l78 lab=dda_g2}
-C {lab_pin.sym} 2290 600 0 0 {name=l79 lab=dda_vpr}
-C {lab_pin.sym} 2330 600 0 1 {name=l80 lab=ref}
-T {long narrow, about 2 GOhm at tt, 0.8 GOhm at fast_hot} 2250 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2670 600 0 0 {name=M18 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2690 570 0 1 {name=l81 lab=ref}
-C {lab_pin.sym} 2690 630 0 1 {name=l82 lab=dda_vpr}
-C {lab_pin.sym} 2650 600 0 0 {name=l83 lab=dda_vpr}
-C {lab_pin.sym} 2690 600 0 1 {name=l84 lab=ref}
-T {wide replica, sets VSG of the pseudo-resistors} 2610 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 900 0 0 {name=M19 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 870 0 1 {name=l85 lab=dda_vpr}
-C {lab_pin.sym} 170 930 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 130 900 0 0 {name=l87 lab=ib}
-C {lab_pin.sym} 170 900 0 1 {name=l88 lab=vss}
-T {long narrow, about 15 nA replica current} 90 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 510 900 0 0 {name=C7 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 510 870 0 1 {name=l89 lab=dda_g7}
-C {lab_pin.sym} 510 930 0 1 {name=l90 lab=dda_x}
-T {0.3 pF, about 7 x the M7 gate} 450 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 870 900 0 0 {name=M20 l=160u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 890 870 0 1 {name=l91 lab=dda_g7}
-C {lab_pin.sym} 890 930 0 1 {name=l92 lab=dda_d2}
-C {lab_pin.sym} 850 900 0 0 {name=l93 lab=dda_vnr}
-C {lab_pin.sym} 890 900 0 1 {name=l94 lab=vss}
-T {very long, 0.28 GOhm at fast_hot} 810 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1230 900 0 0 {name=M21 l=0.5u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1250 870 0 1 {name=l95 lab=dda_vnr}
-C {lab_pin.sym} 1250 930 0 1 {name=l96 lab=dda_d2}
-C {lab_pin.sym} 1210 900 0 0 {name=l97 lab=dda_vnr}
-C {lab_pin.sym} 1250 900 0 1 {name=l98 lab=vss}
-T {wide replica, sets VGS of M20} 1170 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1590 900 0 0 {name=M22 l=1u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1610 870 0 1 {name=l99 lab=dda_d2}
-C {lab_pin.sym} 1610 930 0 1 {name=l100 lab=vss}
-C {lab_pin.sym} 1570 900 0 0 {name=l101 lab=dda_d2}
-C {lab_pin.sym} 1610 900 0 1 {name=l102 lab=vss}
-T {class-AB reference diode, same L as M7} 1530 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 900 0 0 {name=M23 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1970 870 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 1970 930 0 1 {name=l104 lab=dda_vnr}
-C {lab_pin.sym} 1930 900 0 0 {name=l105 lab=dda_pb}
-C {lab_pin.sym} 1970 900 0 1 {name=l106 lab=vdd}
-T {narrow PMOS, 0.08 ib for M21 and M22} 1890 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2310 900 0 0 {name=C8 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
-C {lab_pin.sym} 2310 870 0 1 {name=l107 lab=dda_x}
-C {lab_pin.sym} 2310 930 0 1 {name=l108 lab=dda_cz}
-T {Cc 0.13 pF, loop UGF about 10 MHz at ib 1 uA} 2250 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2670 900 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2670 870 0 1 {name=l109 lab=dda_cz}
-C {lab_pin.sym} 2670 930 0 1 {name=l110 lab=w}
-T {51 kOhm, puts the Cc zero in the left half plane} 2610 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 1200 0 0 {name=M24 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 1170 0 1 {name=l111 lab=dda_g1}
-C {lab_pin.sym} 170 1230 0 1 {name=l112 lab=ref}
-C {lab_pin.sym} 130 1200 0 0 {name=l113 lab=dda_rst_g}
-C {lab_pin.sym} 170 1200 0 1 {name=l114 lab=vss}
-T {small; opens late on dda_rst_g, after the DDA follows ref} 90 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 510 1200 0 0 {name=M25 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 530 1170 0 1 {name=l115 lab=ref}
-C {lab_pin.sym} 530 1230 0 1 {name=l116 lab=dda_g1}
-C {lab_pin.sym} 490 1200 0 0 {name=l117 lab=rst_b}
-C {lab_pin.sym} 530 1200 0 1 {name=l118 lab=vdd}
-T {small, little charge injection at release} 450 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 870 1200 0 0 {name=M26 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 890 1170 0 1 {name=l119 lab=dda_g2}
-C {lab_pin.sym} 890 1230 0 1 {name=l120 lab=fb}
-C {lab_pin.sym} 850 1200 0 0 {name=l121 lab=dda_rst_g}
-C {lab_pin.sym} 890 1200 0 1 {name=l122 lab=vss}
-T {small; opens late on dda_rst_g, after the DDA follows ref} 810 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 1200 0 0 {name=M27 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1250 1170 0 1 {name=l123 lab=fb}
-C {lab_pin.sym} 1250 1230 0 1 {name=l124 lab=dda_g2}
-C {lab_pin.sym} 1210 1200 0 0 {name=l125 lab=rst_b}
-C {lab_pin.sym} 1250 1200 0 1 {name=l126 lab=vdd}
-T {small, little charge injection at release} 1170 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1590 1200 0 0 {name=M28 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1610 1170 0 1 {name=l127 lab=dda_g7}
-C {lab_pin.sym} 1610 1230 0 1 {name=l128 lab=dda_d2}
-C {lab_pin.sym} 1570 1200 0 0 {name=l129 lab=dda_rst_d}
-C {lab_pin.sym} 1610 1200 0 1 {name=l130 lab=vss}
-T {small, little charge injection at release} 1530 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 1200 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1970 1170 0 1 {name=l131 lab=rst_b}
-C {lab_pin.sym} 1970 1230 0 1 {name=l132 lab=vss}
-C {lab_pin.sym} 1930 1200 0 0 {name=l133 lab=rst_hold}
-C {lab_pin.sym} 1970 1200 0 1 {name=l134 lab=vss}
-T {minimum inverter, rst_b = not rst_hold} 1890 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2310 1200 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2330 1170 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 2330 1230 0 1 {name=l136 lab=rst_b}
-C {lab_pin.sym} 2290 1200 0 0 {name=l137 lab=rst_hold}
-C {lab_pin.sym} 2330 1200 0 1 {name=l138 lab=vdd}
-T {minimum inverter, rst_b = not rst_hold} 2250 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2670 1200 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2690 1170 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 2690 1230 0 1 {name=l140 lab=dda_rst_d}
-C {lab_pin.sym} 2650 1200 0 0 {name=l141 lab=rst_b}
-C {lab_pin.sym} 2690 1200 0 1 {name=l142 lab=vdd}
-T {sets dda_rst_d at once when reset asserts} 2610 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 1500 0 0 {name=M32 l=120u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 1470 0 1 {name=l143 lab=dda_rst_d}
-C {lab_pin.sym} 170 1530 0 1 {name=l144 lab=dda_rst_s}
-C {lab_pin.sym} 130 1500 0 0 {name=l145 lab=rst_b}
-C {lab_pin.sym} 170 1500 0 1 {name=l146 lab=vss}
-T {weak pull-down with M47, frees o then M28 about 5 and 9 us after rst_hold falls} 90 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 510 1500 0 0 {name=C9 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
-C {lab_pin.sym} 510 1470 0 1 {name=l147 lab=dda_rst_d}
-C {lab_pin.sym} 510 1530 0 1 {name=l148 lab=vss}
-T {1.2 pF delay cap, outlasts the spread of the four cells} 450 1560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 1900 0 0 {name=C10 value=5f m=1}
-C {lab_pin.sym} 150 1870 0 1 {name=l149 lab=dda_g1}
-C {lab_pin.sym} 150 1930 0 1 {name=l150 lab=vss}
-T {wire load estimate} 90 1960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 510 1900 0 0 {name=C11 value=5f m=1}
-C {lab_pin.sym} 510 1870 0 1 {name=l151 lab=dda_g2}
-C {lab_pin.sym} 510 1930 0 1 {name=l152 lab=vss}
-T {wire load estimate} 450 1960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 870 1900 0 0 {name=C12 value=5f m=1}
-C {lab_pin.sym} 870 1870 0 1 {name=l153 lab=dda_x}
-C {lab_pin.sym} 870 1930 0 1 {name=l154 lab=vss}
-T {wire load estimate} 810 1960 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1230 1900 0 0 {name=C13 value=10f m=1}
-C {lab_pin.sym} 1230 1870 0 1 {name=l155 lab=w}
-C {lab_pin.sym} 1230 1930 0 1 {name=l156 lab=vss}
-T {wire load estimate} 1170 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -1600 0 0 {name=M60 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -1630 0 1 {name=l500 lab=vdd}
 C {lab_pin.sym} 4180 -1600 0 0 {name=l501 lab=ta_dw}
@@ -422,12 +174,6 @@ C {lab_pin.sym} 6180 200 0 0 {name=l601 lab=ta_nd}
 C {lab_pin.sym} 6220 230 0 1 {name=l602 lab=vss}
 C {lab_pin.sym} 6220 200 0 1 {name=l603 lab=vss}
 T {copy to o, as M68} 6140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -700 0 0 {name=M72 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6620 -730 0 1 {name=l604 lab=o}
-C {lab_pin.sym} 6580 -700 0 0 {name=l605 lab=dda_rst_d}
-C {lab_pin.sym} 6620 -670 0 1 {name=l606 lab=ref}
-C {lab_pin.sym} 6620 -700 0 1 {name=l607 lab=vss}
-T {reset, off at vgs = -vcm, small charge; held on dda_rst_d until every cell has captured its gates} 6540 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 6600 200 0 0 {name=R30 w=1u l=1.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6600 170 0 1 {name=l608 lab=ta_rs}
 C {lab_pin.sym} 6600 230 0 1 {name=l609 lab=vss}
@@ -437,38 +183,392 @@ C {lab_pin.sym} 6600 -1430 0 1 {name=l610 lab=w}
 C {lab_pin.sym} 6600 -1370 0 1 {name=l611 lab=o}
 T {290 fF phase lead, gm x mirror lag} 6540 -1350 0 0 0.2 0.2 {}
 T {Triplet of offset pairs: flat gm to 86 mV at 250 kHz, gm tracks iset} 4100 -900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 3600 0 0 {name=M45 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 3570 0 1 {name=l612 lab=rst_hold}
-C {lab_pin.sym} 130 3600 0 0 {name=l613 lab=ib}
-C {lab_pin.sym} 170 3630 0 1 {name=l614 lab=rst}
-C {lab_pin.sym} 170 3600 0 1 {name=l615 lab=vss}
-T {half of M9: ib present pulls rst_hold to rst; source on rst holds it high during reset} 90 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 510 3600 0 0 {name=M46 l=80u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 530 3570 0 1 {name=l616 lab=vdd}
-C {lab_pin.sym} 490 3600 0 0 {name=l617 lab=vss}
-C {lab_pin.sym} 530 3630 0 1 {name=l618 lab=rst_hold}
-C {lab_pin.sym} 530 3600 0 1 {name=l619 lab=vdd}
-T {about 40 nA pull-up, long L; rst_hold stays high until ib passes about 0.1 uA} 450 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 870 3600 0 0 {name=M47 l=120u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 890 3570 0 1 {name=l620 lab=dda_rst_s}
-C {lab_pin.sym} 850 3600 0 0 {name=l621 lab=rst_b}
-C {lab_pin.sym} 890 3630 0 1 {name=l622 lab=vss}
-C {lab_pin.sym} 890 3600 0 1 {name=l623 lab=vss}
-T {stacked under M32, halves its current} 810 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 3600 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1250 3570 0 1 {name=l624 lab=vdd}
-C {lab_pin.sym} 1210 3600 0 0 {name=l625 lab=rst_b}
-C {lab_pin.sym} 1250 3630 0 1 {name=l626 lab=dda_rst_g}
-C {lab_pin.sym} 1250 3600 0 1 {name=l627 lab=vdd}
-T {sets dda_rst_g at once, as M31} 1170 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1590 3600 0 0 {name=M49 l=240u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1610 3570 0 1 {name=l628 lab=dda_rst_g}
-C {lab_pin.sym} 1570 3600 0 0 {name=l629 lab=rst_b}
-C {lab_pin.sym} 1610 3630 0 1 {name=l630 lab=vss}
-C {lab_pin.sym} 1610 3600 0 1 {name=l631 lab=vss}
-T {weak pull-down, frees the gates about 3 us after rst_hold falls} 1530 3660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1950 3600 0 0 {name=C26 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1950 3570 0 1 {name=l632 lab=dda_rst_g}
-C {lab_pin.sym} 1950 3630 0 1 {name=l633 lab=vss}
-T {0.4 pF delay cap} 1890 3660 0 0 0.2 0.2 {}
-T {Reset is held inside the cell until its own ib is present, then gates, o and the class-AB gate are freed in turn} 90 3500 0 0 0.25 0.25 {}
+T {Input pair and folded flipped-voltage follower} 90 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=M1 l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 -30 0 1 {name=l1 lab=dda_x}
+C {lab_pin.sym} 130 0 0 0 {name=l2 lab=dda_g1}
+C {lab_pin.sym} 170 30 0 1 {name=l3 lab=dda_s}
+C {lab_pin.sym} 170 0 0 1 {name=l4 lab=vss}
+T {four 8/1 units, common centroid with M2} 90 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 0 0 0 {name=M2 l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 -30 0 1 {name=l5 lab=dda_a}
+C {lab_pin.sym} 490 0 0 0 {name=l6 lab=dda_g2}
+C {lab_pin.sym} 530 30 0 1 {name=l7 lab=dda_s}
+C {lab_pin.sym} 530 0 0 1 {name=l8 lab=vss}
+T {four 8/1 units, as M1} 450 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 0 0 0 {name=M3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 890 30 0 1 {name=l9 lab=dda_s}
+C {lab_pin.sym} 850 0 0 0 {name=l10 lab=dda_a}
+C {lab_pin.sym} 890 -30 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 890 0 0 1 {name=l12 lab=vdd}
+T {FVF feedback, 0.5 ib, short L keeps the local loop fast} 810 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 0 0 0 {name=M4 l=4u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1250 30 0 1 {name=l13 lab=dda_a}
+C {lab_pin.sym} 1210 0 0 0 {name=l14 lab=dda_pb}
+C {lab_pin.sym} 1250 -30 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1250 0 0 1 {name=l16 lab=vdd}
+T {6 units, 1.5 ib, long L lowers its noise} 1170 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 0 0 0 {name=M5 l=4u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1610 30 0 1 {name=l17 lab=dda_x}
+C {lab_pin.sym} 1570 0 0 0 {name=l18 lab=dda_pb}
+C {lab_pin.sym} 1610 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1610 0 0 1 {name=l20 lab=vdd}
+T {6 units, 1.5 ib, load of M1} 1530 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 0 0 0 {name=M8 l=4u w=4u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 -30 0 1 {name=l21 lab=dda_s}
+C {lab_pin.sym} 1930 0 0 0 {name=l22 lab=ib}
+C {lab_pin.sym} 1970 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1970 0 0 1 {name=l24 lab=vss}
+T {7 units, 3.5 ib tail} 1890 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2310 0 0 0 {name=M9 l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2330 -30 0 1 {name=l25 lab=ib}
+C {lab_pin.sym} 2290 0 0 0 {name=l26 lab=ib}
+C {lab_pin.sym} 2330 30 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 2330 0 0 1 {name=l28 lab=vss}
+T {ib diode, 2 units, long L against DIBL} 2250 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2670 0 0 0 {name=M10 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2690 -30 0 1 {name=l29 lab=dda_pb}
+C {lab_pin.sym} 2650 0 0 0 {name=l30 lab=ib}
+C {lab_pin.sym} 2690 30 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 2690 0 0 1 {name=l32 lab=vss}
+T {half unit, 0.25 ib to the PMOS diode} 2610 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 300 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 330 0 1 {name=l33 lab=dda_pb}
+C {lab_pin.sym} 130 300 0 0 {name=l34 lab=dda_pb}
+C {lab_pin.sym} 170 270 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 170 300 0 1 {name=l36 lab=vdd}
+T {PMOS unit diode, 0.25 ib} 90 360 0 0 0.2 0.2 {}
+T {Class-AB output, quiescent current from units of M7} 90 700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 800 0 0 {name=M6 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 830 0 1 {name=l37 lab=w}
+C {lab_pin.sym} 130 800 0 0 {name=l38 lab=dda_x}
+C {lab_pin.sym} 170 770 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 170 800 0 1 {name=l40 lab=vdd}
+T {class-AB PMOS, weak inversion for gm, 4 ib} 90 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 800 0 0 {name=M7 l=1u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 770 0 1 {name=l41 lab=w}
+C {lab_pin.sym} 490 800 0 0 {name=l42 lab=dda_g7}
+C {lab_pin.sym} 530 830 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 530 800 0 1 {name=l44 lab=vss}
+T {7 units of M22, about 4 ib quiescent} 450 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 870 800 0 0 {name=M22 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 890 770 0 1 {name=l45 lab=dda_d2}
+C {lab_pin.sym} 850 800 0 0 {name=l46 lab=dda_d2}
+C {lab_pin.sym} 890 830 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 890 800 0 1 {name=l48 lab=vss}
+T {one unit of M7, 0.5 ib} 810 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 800 0 0 {name=M23 l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1250 830 0 1 {name=l49 lab=dda_vnr}
+C {lab_pin.sym} 1210 800 0 0 {name=l50 lab=dda_pb}
+C {lab_pin.sym} 1250 770 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1250 800 0 1 {name=l52 lab=vdd}
+T {two units of M11, 0.5 ib into M21 and M22} 1170 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1590 800 0 0 {name=M21 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1610 770 0 1 {name=l53 lab=dda_vnr}
+C {lab_pin.sym} 1570 800 0 0 {name=l54 lab=dda_vnr}
+C {lab_pin.sym} 1610 830 0 1 {name=l55 lab=dda_d2}
+C {lab_pin.sym} 1610 800 0 1 {name=l56 lab=vss}
+T {replica, sets VGS of M20} 1530 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 800 0 0 {name=M20 l=7.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 770 0 1 {name=l57 lab=dda_g7}
+C {lab_pin.sym} 1930 800 0 0 {name=l58 lab=dda_vnr}
+C {lab_pin.sym} 1970 830 0 1 {name=l59 lab=dda_d2}
+C {lab_pin.sym} 1970 800 0 1 {name=l60 lab=vss}
+T {about 1/1000 of M21, 0.5 nA, near 100 MOhm} 1890 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2310 800 0 0 {name=C7 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 2310 770 0 1 {name=l61 lab=dda_g7}
+C {lab_pin.sym} 2310 830 0 1 {name=l62 lab=dda_x}
+T {0.3 pF, about 3 x the M7 gate} 2250 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2670 800 0 0 {name=C8 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 2670 770 0 1 {name=l63 lab=dda_x}
+C {lab_pin.sym} 2670 830 0 1 {name=l64 lab=dda_cz}
+T {Cc 0.13 pF} 2610 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 150 1100 0 0 {name=R1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 1070 0 1 {name=l65 lab=dda_cz}
+C {lab_pin.sym} 150 1130 0 1 {name=l66 lab=dda_rz1}
+T {first of 8} 90 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 510 1100 0 0 {name=R2 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 510 1070 0 1 {name=l67 lab=dda_rz1}
+C {lab_pin.sym} 510 1130 0 1 {name=l68 lab=dda_rz2}
+T {second of 8} 450 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 870 1100 0 0 {name=R3 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 870 1070 0 1 {name=l69 lab=dda_rz2}
+C {lab_pin.sym} 870 1130 0 1 {name=l70 lab=dda_rz3}
+T {third of 8} 810 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1230 1100 0 0 {name=R4 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1230 1070 0 1 {name=l71 lab=dda_rz3}
+C {lab_pin.sym} 1230 1130 0 1 {name=l72 lab=dda_rz4}
+T {fourth of 8} 1170 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1590 1100 0 0 {name=R5 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1590 1070 0 1 {name=l73 lab=dda_rz4}
+C {lab_pin.sym} 1590 1130 0 1 {name=l74 lab=dda_rz5}
+T {fifth of 8} 1530 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1950 1100 0 0 {name=R6 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1950 1070 0 1 {name=l75 lab=dda_rz5}
+C {lab_pin.sym} 1950 1130 0 1 {name=l76 lab=dda_rz6}
+T {sixth of 8} 1890 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2310 1100 0 0 {name=R7 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2310 1070 0 1 {name=l77 lab=dda_rz6}
+C {lab_pin.sym} 2310 1130 0 1 {name=l78 lab=dda_rz7}
+T {seventh of 8} 2250 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2670 1100 0 0 {name=R8 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2670 1070 0 1 {name=l79 lab=dda_rz7}
+C {lab_pin.sym} 2670 1130 0 1 {name=l80 lab=w}
+T {eighth of 8} 2610 1160 0 0 0.2 0.2 {}
+T {Divider capacitors and odd split elements; gates and well of each pair ride on its midpoint} 90 1500 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 150 1600 0 0 {name=C1 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 150 1570 0 1 {name=l81 lab=dda_g1}
+C {lab_pin.sym} 150 1630 0 1 {name=l82 lab=yp1}
+T {0.5 pF C_G} 90 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 1600 0 0 {name=M12 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 1630 0 1 {name=l83 lab=yp1}
+C {lab_pin.sym} 490 1600 0 0 {name=l84 lab=dda_m1}
+C {lab_pin.sym} 530 1570 0 1 {name=l85 lab=dda_m1}
+C {lab_pin.sym} 530 1600 0 1 {name=l86 lab=dda_m1}
+T {split element half, sized for ten times the gate leakage at slow_cold} 450 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 1600 0 0 {name=M33 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 890 1630 0 1 {name=l87 lab=dda_g1}
+C {lab_pin.sym} 850 1600 0 0 {name=l88 lab=dda_m1}
+C {lab_pin.sym} 890 1570 0 1 {name=l89 lab=dda_m1}
+C {lab_pin.sym} 890 1600 0 1 {name=l90 lab=dda_m1}
+T {other half, same as M12} 810 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 1600 0 0 {name=C2 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 1570 0 1 {name=l91 lab=dda_g1}
+C {lab_pin.sym} 1230 1630 0 1 {name=l92 lab=yp2}
+T {0.5 pF C_G} 1170 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 1600 0 0 {name=M13 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1610 1630 0 1 {name=l93 lab=yp2}
+C {lab_pin.sym} 1570 1600 0 0 {name=l94 lab=dda_m2}
+C {lab_pin.sym} 1610 1570 0 1 {name=l95 lab=dda_m2}
+C {lab_pin.sym} 1610 1600 0 1 {name=l96 lab=dda_m2}
+T {as M12} 1530 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1600 0 0 {name=M34 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 1630 0 1 {name=l97 lab=dda_g1}
+C {lab_pin.sym} 1930 1600 0 0 {name=l98 lab=dda_m2}
+C {lab_pin.sym} 1970 1570 0 1 {name=l99 lab=dda_m2}
+C {lab_pin.sym} 1970 1600 0 1 {name=l100 lab=dda_m2}
+T {as M12} 1890 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2310 1600 0 0 {name=C3 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2310 1570 0 1 {name=l101 lab=dda_g1}
+C {lab_pin.sym} 2310 1630 0 1 {name=l102 lab=ref}
+T {0.5 pF C_G} 2250 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2670 1600 0 0 {name=M14 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2690 1630 0 1 {name=l103 lab=ref}
+C {lab_pin.sym} 2650 1600 0 0 {name=l104 lab=dda_m3}
+C {lab_pin.sym} 2690 1570 0 1 {name=l105 lab=dda_m3}
+C {lab_pin.sym} 2690 1600 0 1 {name=l106 lab=dda_m3}
+T {as M12} 2610 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 1900 0 0 {name=M35 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 1930 0 1 {name=l107 lab=dda_g1}
+C {lab_pin.sym} 130 1900 0 0 {name=l108 lab=dda_m3}
+C {lab_pin.sym} 170 1870 0 1 {name=l109 lab=dda_m3}
+C {lab_pin.sym} 170 1900 0 1 {name=l110 lab=dda_m3}
+T {as M12} 90 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 510 1900 0 0 {name=C4 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 510 1870 0 1 {name=l111 lab=dda_g2}
+C {lab_pin.sym} 510 1930 0 1 {name=l112 lab=yn1}
+T {0.5 pF C_G} 450 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 1900 0 0 {name=M15 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 890 1930 0 1 {name=l113 lab=yn1}
+C {lab_pin.sym} 850 1900 0 0 {name=l114 lab=dda_m4}
+C {lab_pin.sym} 890 1870 0 1 {name=l115 lab=dda_m4}
+C {lab_pin.sym} 890 1900 0 1 {name=l116 lab=dda_m4}
+T {as M12} 810 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 1900 0 0 {name=M36 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1250 1930 0 1 {name=l117 lab=dda_g2}
+C {lab_pin.sym} 1210 1900 0 0 {name=l118 lab=dda_m4}
+C {lab_pin.sym} 1250 1870 0 1 {name=l119 lab=dda_m4}
+C {lab_pin.sym} 1250 1900 0 1 {name=l120 lab=dda_m4}
+T {as M12} 1170 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1590 1900 0 0 {name=C5 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1590 1870 0 1 {name=l121 lab=dda_g2}
+C {lab_pin.sym} 1590 1930 0 1 {name=l122 lab=yn2}
+T {0.5 pF C_G} 1530 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1900 0 0 {name=M16 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 1930 0 1 {name=l123 lab=yn2}
+C {lab_pin.sym} 1930 1900 0 0 {name=l124 lab=dda_m5}
+C {lab_pin.sym} 1970 1870 0 1 {name=l125 lab=dda_m5}
+C {lab_pin.sym} 1970 1900 0 1 {name=l126 lab=dda_m5}
+T {as M12} 1890 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2310 1900 0 0 {name=M37 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2330 1930 0 1 {name=l127 lab=dda_g2}
+C {lab_pin.sym} 2290 1900 0 0 {name=l128 lab=dda_m5}
+C {lab_pin.sym} 2330 1870 0 1 {name=l129 lab=dda_m5}
+C {lab_pin.sym} 2330 1900 0 1 {name=l130 lab=dda_m5}
+T {as M12} 2250 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2670 1900 0 0 {name=C6 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2670 1870 0 1 {name=l131 lab=dda_g2}
+C {lab_pin.sym} 2670 1930 0 1 {name=l132 lab=fb}
+T {0.5 pF C_G} 2610 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 2200 0 0 {name=M17 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 2230 0 1 {name=l133 lab=fb}
+C {lab_pin.sym} 130 2200 0 0 {name=l134 lab=dda_m6}
+C {lab_pin.sym} 170 2170 0 1 {name=l135 lab=dda_m6}
+C {lab_pin.sym} 170 2200 0 1 {name=l136 lab=dda_m6}
+T {as M12} 90 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 2200 0 0 {name=M38 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 2230 0 1 {name=l137 lab=dda_g2}
+C {lab_pin.sym} 490 2200 0 0 {name=l138 lab=dda_m6}
+C {lab_pin.sym} 530 2170 0 1 {name=l139 lab=dda_m6}
+C {lab_pin.sym} 530 2200 0 1 {name=l140 lab=dda_m6}
+T {as M12} 450 2260 0 0 0.2 0.2 {}
+T {Reset held until ib exists; gates free on rst, o and the class-AB gate one ramp later} 90 2600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 2700 0 0 {name=M45 l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 2670 0 1 {name=l141 lab=rst_hold}
+C {lab_pin.sym} 130 2700 0 0 {name=l142 lab=ib}
+C {lab_pin.sym} 170 2730 0 1 {name=l143 lab=rst}
+C {lab_pin.sym} 170 2700 0 1 {name=l144 lab=vss}
+T {copy of ib, pulls rst_hold to rst once ib exists} 90 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 2700 0 0 {name=M46 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 2730 0 1 {name=l145 lab=rst_hold}
+C {lab_pin.sym} 490 2700 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 530 2670 0 1 {name=l147 lab=rst_pu}
+C {lab_pin.sym} 530 2700 0 1 {name=l148 lab=vdd}
+T {with M47 about 90 nA, holds reset while ib is missing} 450 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 2700 0 0 {name=M47 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 890 2730 0 1 {name=l149 lab=rst_pu}
+C {lab_pin.sym} 850 2700 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} 890 2670 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 890 2700 0 1 {name=l152 lab=vdd}
+T {second half of the pull-up} 810 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 2700 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1250 2730 0 1 {name=l153 lab=rst_p1}
+C {lab_pin.sym} 1210 2700 0 0 {name=l154 lab=rst_hold}
+C {lab_pin.sym} 1250 2670 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 1250 2700 0 1 {name=l156 lab=vdd}
+T {Schmitt, sharp edge from a slow ib} 1170 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 2700 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1610 2730 0 1 {name=l157 lab=rst_go}
+C {lab_pin.sym} 1570 2700 0 0 {name=l158 lab=rst_hold}
+C {lab_pin.sym} 1610 2670 0 1 {name=l159 lab=rst_p1}
+C {lab_pin.sym} 1610 2700 0 1 {name=l160 lab=vdd}
+T {Schmitt} 1530 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 2700 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 2730 0 1 {name=l161 lab=rst_p1}
+C {lab_pin.sym} 1930 2700 0 0 {name=l162 lab=rst_go}
+C {lab_pin.sym} 1970 2670 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1970 2700 0 1 {name=l164 lab=vdd}
+T {Schmitt feedback} 1890 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2310 2700 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2330 2670 0 1 {name=l165 lab=rst_n1}
+C {lab_pin.sym} 2290 2700 0 0 {name=l166 lab=rst_hold}
+C {lab_pin.sym} 2330 2730 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 2330 2700 0 1 {name=l168 lab=vss}
+T {Schmitt} 2250 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2670 2700 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2690 2670 0 1 {name=l169 lab=rst_go}
+C {lab_pin.sym} 2650 2700 0 0 {name=l170 lab=rst_hold}
+C {lab_pin.sym} 2690 2730 0 1 {name=l171 lab=rst_n1}
+C {lab_pin.sym} 2690 2700 0 1 {name=l172 lab=vss}
+T {Schmitt} 2610 2760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 3000 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 2970 0 1 {name=l173 lab=rst_n1}
+C {lab_pin.sym} 130 3000 0 0 {name=l174 lab=rst_go}
+C {lab_pin.sym} 170 3030 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 170 3000 0 1 {name=l176 lab=vss}
+T {Schmitt feedback} 90 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 3000 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 2970 0 1 {name=l177 lab=rst_gate}
+C {lab_pin.sym} 490 3000 0 0 {name=l178 lab=rst_go}
+C {lab_pin.sym} 530 3030 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 530 3000 0 1 {name=l180 lab=vss}
+T {minimum inverter} 450 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 3000 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 890 3030 0 1 {name=l181 lab=rst_gate}
+C {lab_pin.sym} 850 3000 0 0 {name=l182 lab=rst_go}
+C {lab_pin.sym} 890 2970 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 890 3000 0 1 {name=l184 lab=vdd}
+T {minimum inverter} 810 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 3000 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1250 2970 0 1 {name=l185 lab=dda_g1}
+C {lab_pin.sym} 1210 3000 0 0 {name=l186 lab=rst_gate}
+C {lab_pin.sym} 1250 3030 0 1 {name=l187 lab=ref}
+C {lab_pin.sym} 1250 3000 0 1 {name=l188 lab=vss}
+T {ties g1 to ref, small charge} 1170 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1590 3000 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1610 2970 0 1 {name=l189 lab=dda_g2}
+C {lab_pin.sym} 1570 3000 0 0 {name=l190 lab=rst_gate}
+C {lab_pin.sym} 1610 3030 0 1 {name=l191 lab=fb}
+C {lab_pin.sym} 1610 3000 0 1 {name=l192 lab=vss}
+T {ties g2 to fb, same as M24} 1530 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 3000 0 0 {name=M41 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 3030 0 1 {name=l193 lab=rst_ramp}
+C {lab_pin.sym} 1930 3000 0 0 {name=l194 lab=dda_pb}
+C {lab_pin.sym} 1970 2970 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1970 3000 0 1 {name=l196 lab=vdd}
+T {one unit of M11, 0.25 ib into C9} 1890 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2310 3000 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2330 2970 0 1 {name=l197 lab=rst_ramp}
+C {lab_pin.sym} 2290 3000 0 0 {name=l198 lab=rst_gate}
+C {lab_pin.sym} 2330 3030 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 2330 3000 0 1 {name=l200 lab=vss}
+T {empties C9 while reset holds} 2250 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2670 3000 0 0 {name=C9 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 2670 2970 0 1 {name=l201 lab=rst_ramp}
+C {lab_pin.sym} 2670 3030 0 1 {name=l202 lab=vss}
+T {0.38 pF, 1 us at ib 1 uA} 2610 3060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 3300 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 3330 0 1 {name=l203 lab=rst_p2}
+C {lab_pin.sym} 130 3300 0 0 {name=l204 lab=rst_ramp}
+C {lab_pin.sym} 170 3270 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 170 3300 0 1 {name=l206 lab=vdd}
+T {Schmitt, sharp edge from the ramp} 90 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 3300 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 3330 0 1 {name=l207 lab=rst_late}
+C {lab_pin.sym} 490 3300 0 0 {name=l208 lab=rst_ramp}
+C {lab_pin.sym} 530 3270 0 1 {name=l209 lab=rst_p2}
+C {lab_pin.sym} 530 3300 0 1 {name=l210 lab=vdd}
+T {Schmitt} 450 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 3300 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 890 3330 0 1 {name=l211 lab=rst_p2}
+C {lab_pin.sym} 850 3300 0 0 {name=l212 lab=rst_late}
+C {lab_pin.sym} 890 3270 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 890 3300 0 1 {name=l214 lab=vdd}
+T {Schmitt feedback} 810 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 3300 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1250 3270 0 1 {name=l215 lab=rst_n2}
+C {lab_pin.sym} 1210 3300 0 0 {name=l216 lab=rst_ramp}
+C {lab_pin.sym} 1250 3330 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 1250 3300 0 1 {name=l218 lab=vss}
+T {Schmitt} 1170 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1590 3300 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1610 3270 0 1 {name=l219 lab=rst_late}
+C {lab_pin.sym} 1570 3300 0 0 {name=l220 lab=rst_ramp}
+C {lab_pin.sym} 1610 3330 0 1 {name=l221 lab=rst_n2}
+C {lab_pin.sym} 1610 3300 0 1 {name=l222 lab=vss}
+T {Schmitt} 1530 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 3300 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 3270 0 1 {name=l223 lab=rst_n2}
+C {lab_pin.sym} 1930 3300 0 0 {name=l224 lab=rst_late}
+C {lab_pin.sym} 1970 3330 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 1970 3300 0 1 {name=l226 lab=vss}
+T {Schmitt feedback} 1890 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2310 3300 0 0 {name=M28 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2330 3270 0 1 {name=l227 lab=dda_g7}
+C {lab_pin.sym} 2290 3300 0 0 {name=l228 lab=rst_late}
+C {lab_pin.sym} 2330 3330 0 1 {name=l229 lab=dda_d2}
+C {lab_pin.sym} 2330 3300 0 1 {name=l230 lab=vss}
+T {ties the class-AB gate to its bias} 2250 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2670 3300 0 0 {name=M72 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2690 3270 0 1 {name=l231 lab=o}
+C {lab_pin.sym} 2650 3300 0 0 {name=l232 lab=rst_late}
+C {lab_pin.sym} 2690 3330 0 1 {name=l233 lab=ref}
+C {lab_pin.sym} 2690 3300 0 1 {name=l234 lab=vss}
+T {ties o to ref, off at vgs = -vcm} 2610 3360 0 0 0.2 0.2 {}
+T {Wire load estimates} 90 3700 0 0 0.25 0.25 {}
+C {devices/capa.sym} 150 3800 0 0 {name=C10 value=5f m=1}
+C {lab_pin.sym} 150 3770 0 1 {name=l235 lab=dda_g1}
+C {lab_pin.sym} 150 3830 0 1 {name=l236 lab=vss}
+T {wire load estimate} 90 3860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 510 3800 0 0 {name=C11 value=5f m=1}
+C {lab_pin.sym} 510 3770 0 1 {name=l237 lab=dda_g2}
+C {lab_pin.sym} 510 3830 0 1 {name=l238 lab=vss}
+T {wire load estimate} 450 3860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 870 3800 0 0 {name=C12 value=5f m=1}
+C {lab_pin.sym} 870 3770 0 1 {name=l239 lab=dda_x}
+C {lab_pin.sym} 870 3830 0 1 {name=l240 lab=vss}
+T {wire load estimate} 810 3860 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1230 3800 0 0 {name=C13 value=10f m=1}
+C {lab_pin.sym} 1230 3770 0 1 {name=l241 lab=w}
+C {lab_pin.sym} 1230 3830 0 1 {name=l242 lab=vss}
+T {wire load estimate} 1170 3860 0 0 0.2 0.2 {}
