@@ -36,11 +36,11 @@ xa1    a1_0 a1_1 a1_2 ia1 iset3 vdd 0 adac3
 xa2    a2_0 a2_1 a2_2 ia2 iset4 vdd 0 adac3
 
 * the four DDTAs
-*        yp1  yp2  yn1  yn2  fb   ref  w    o    iset  ib  rst linear vdd vss
-xddta1   vr   lp1  vin  bp1  fb1  vcm  hp   bp1  iset1 ib1 rst vdd    vdd 0   ddta
-xddta2   vcm  vcm  bp1  bp1  fb2  vcm  bp   lp1  iset2 ib2 rst 0      vdd 0   ddta
-xddta3   bp1  vcm  vcm  vcm  fb3  vcm  w3   vr   iset3 ib3 rst 0      vdd 0   ddta
-xddta4   vcm  vcm  lp1  vcm  fb4  vcm  lp   vr   iset4 ib4 rst vdd    vdd 0   ddta
+*        yp1  yp2  yn1  yn2  fb   ref  w    o    iset  ib  rst vdd vss
+xddta1   vr   lp1  vin  bp1  fb1  vcm  hp   bp1  iset1 ib1 rst vdd 0   ddta
+xddta2   vcm  vcm  bp1  bp1  fb2  vcm  bp   lp1  iset2 ib2 rst vdd 0   ddta
+xddta3   bp1  vcm  vcm  vcm  fb3  vcm  w3   vr   iset3 ib3 rst vdd 0   ddta
+xddta4   vcm  vcm  lp1  vcm  fb4  vcm  lp   vr   iset4 ib4 rst vdd 0   ddta
 
 * integrator capacitors and R1, as in the filter
 xc1      bp1  0  cap_cmim w=32.7u l=32.7u m=8
