@@ -14,7 +14,7 @@ vsrcac tone   vcm  dc 0 ac 0
 rsrc   tone   vin  1k
 vrst   rst    0  0
 
-* bias, DAC and shadow DACs as in the IP; code set by the search below
+* bias, DAC and shadow DACs as in the IP, code set by the search below
 vd0    d0     0  0
 vd1    d1     0  0
 vd2    d2     0  0
@@ -68,25 +68,31 @@ lb4    lp   fb4  1e5
 cb4    fb4  inj4 1
 vinj4  inj4 0    dc 0 ac 0
 
-* replica of the fb branch on each w: C6 into a node that carries C4, C5, a copy of the pair's
-* gate and a split element to ref, as the minus gate does; it joins w only while that loop is open.
-* The copy's channel sits in inversion, so it loads w a little more than M2 does.
-.subckt fb_replica w ref vss
+* Replica of the fb branch on each w. C6 feeds a node that carries C4, C5, a copy of the pair's
+* gate and a biased element to ref, as the minus gate does. It joins w only while that loop is open.
+* The copy's channel sits in inversion, so it loads w a little more than M2 does. Its sink hangs
+* on the instance's ib diode, since only the load at MHz matters here.
+.subckt fb_replica w ref ib vdd vss
 xcf    w    gate  cap_cmim w=18.26u l=18.26u m=1
 xcn1   gate ref   cap_cmim w=18.26u l=18.26u m=1
 xcn2   gate ref   cap_cmim w=18.26u l=18.26u m=1
 xmg    vss  gate  vss vss sg13_lv_nmos w=8u l=1u ng=1 m=4
-xms1   ref  mid   mid mid sg13_lv_pmos w=8u l=0.3u ng=1 m=2
-xms2   gate mid   mid mid sg13_lv_pmos w=8u l=0.3u ng=1 m=2
+xms1   ref  bias  mid mid sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+xms2   gate bias  mid mid sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+xmf    vdd  mid   bias vss sg13_lv_nmos w=0.15u l=20u ng=1 m=1
+xmk    bias ib    vss vss sg13_lv_nmos w=0.15u l=20u ng=1 m=1
+xcs1   mid  ref   cap_cmim w=10u l=10u m=1
+xcs2   mid  gate  cap_cmim w=10u l=10u m=1
+xcb    bias mid   cap_cmim w=8u l=8u m=1
 .ends fb_replica
 rrep1  hp   rep1 1e12
-xrep1  rep1 vcm  0  fb_replica
+xrep1  rep1 vcm  ib1 vdd 0  fb_replica
 rrep2  bp   rep2 1e12
-xrep2  rep2 vcm  0  fb_replica
+xrep2  rep2 vcm  ib2 vdd 0  fb_replica
 rrep3  w3   rep3 1e12
-xrep3  rep3 vcm  0  fb_replica
+xrep3  rep3 vcm  ib3 vdd 0  fb_replica
 rrep4  lp   rep4 1e12
-xrep4  rep4 vcm  0  fb_replica
+xrep4  rep4 vcm  ib4 vdd 0  fb_replica
 
 
 .control
@@ -94,8 +100,8 @@ op
 let high = v(vdd)
 set high = "$&high"
 
-* trim code by the phase of bp at 250 kHz, as the filter bench finds it; the loops are closed for
-* this by shrinking the openings
+* Trim code by the phase of bp at 250 kHz, as the filter bench finds it. The loops are closed for
+* this by shrinking the openings.
 alter lb1 = 1e-12
 alter lb2 = 1e-12
 alter lb3 = 1e-12

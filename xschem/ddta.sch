@@ -314,20 +314,20 @@ C {sg13g2_pr/rppd.sym} 2670 1100 0 0 {name=R8 w=0.5u l=20u model=rppd body=vss s
 C {lab_pin.sym} 2670 1070 0 1 {name=l79 lab=dda_rz7}
 C {lab_pin.sym} 2670 1130 0 1 {name=l80 lab=w}
 T {eighth of 8} 2610 1160 0 0 0.2 0.2 {}
-T {Divider capacitors and odd split elements; gates and well of each pair ride on its midpoint} 90 1500 0 0 0.25 0.25 {}
+T {Divider capacitors and odd biased elements, well on the midpoint} 90 1500 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 150 1600 0 0 {name=C1 model=cap_cmim w=18.26u l=18.26u m=1 spiceprefix=X}
 C {lab_pin.sym} 150 1570 0 1 {name=l81 lab=dda_g1}
 C {lab_pin.sym} 150 1630 0 1 {name=l82 lab=yp1}
 T {0.5 pF C_G} 90 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 510 1600 0 0 {name=M12 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 1600 0 0 {name=M12 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 1630 0 1 {name=l83 lab=yp1}
-C {lab_pin.sym} 490 1600 0 0 {name=l84 lab=dda_m1}
+C {lab_pin.sym} 490 1600 0 0 {name=l84 lab=dda_bias1}
 C {lab_pin.sym} 530 1570 0 1 {name=l85 lab=dda_m1}
 C {lab_pin.sym} 530 1600 0 1 {name=l86 lab=dda_m1}
-T {split element half, sized for ten times the gate leakage at slow_cold} 450 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 1600 0 0 {name=M33 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {biased half, 0.4 to 1.1 GOhm with its twin at tt} 450 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 1600 0 0 {name=M33 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 890 1630 0 1 {name=l87 lab=dda_g1}
-C {lab_pin.sym} 850 1600 0 0 {name=l88 lab=dda_m1}
+C {lab_pin.sym} 850 1600 0 0 {name=l88 lab=dda_bias1}
 C {lab_pin.sym} 890 1570 0 1 {name=l89 lab=dda_m1}
 C {lab_pin.sym} 890 1600 0 1 {name=l90 lab=dda_m1}
 T {other half, same as M12} 810 1660 0 0 0.2 0.2 {}
@@ -335,15 +335,15 @@ C {sg13g2_pr/cap_cmim.sym} 1230 1600 0 0 {name=C2 model=cap_cmim w=18.26u l=18.2
 C {lab_pin.sym} 1230 1570 0 1 {name=l91 lab=dda_g1}
 C {lab_pin.sym} 1230 1630 0 1 {name=l92 lab=yp2}
 T {0.5 pF C_G} 1170 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1590 1600 0 0 {name=M13 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 1600 0 0 {name=M13 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1610 1630 0 1 {name=l93 lab=yp2}
-C {lab_pin.sym} 1570 1600 0 0 {name=l94 lab=dda_m2}
+C {lab_pin.sym} 1570 1600 0 0 {name=l94 lab=dda_bias2}
 C {lab_pin.sym} 1610 1570 0 1 {name=l95 lab=dda_m2}
 C {lab_pin.sym} 1610 1600 0 1 {name=l96 lab=dda_m2}
 T {as M12} 1530 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1600 0 0 {name=M34 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1600 0 0 {name=M34 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1970 1630 0 1 {name=l97 lab=dda_g1}
-C {lab_pin.sym} 1930 1600 0 0 {name=l98 lab=dda_m2}
+C {lab_pin.sym} 1930 1600 0 0 {name=l98 lab=dda_bias2}
 C {lab_pin.sym} 1970 1570 0 1 {name=l99 lab=dda_m2}
 C {lab_pin.sym} 1970 1600 0 1 {name=l100 lab=dda_m2}
 T {as M12} 1890 1660 0 0 0.2 0.2 {}
@@ -351,15 +351,15 @@ C {sg13g2_pr/cap_cmim.sym} 2310 1600 0 0 {name=C3 model=cap_cmim w=18.26u l=18.2
 C {lab_pin.sym} 2310 1570 0 1 {name=l101 lab=dda_g1}
 C {lab_pin.sym} 2310 1630 0 1 {name=l102 lab=ref}
 T {0.5 pF C_G} 2250 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2670 1600 0 0 {name=M14 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2670 1600 0 0 {name=M14 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2690 1630 0 1 {name=l103 lab=ref}
-C {lab_pin.sym} 2650 1600 0 0 {name=l104 lab=dda_m3}
+C {lab_pin.sym} 2650 1600 0 0 {name=l104 lab=dda_bias3}
 C {lab_pin.sym} 2690 1570 0 1 {name=l105 lab=dda_m3}
 C {lab_pin.sym} 2690 1600 0 1 {name=l106 lab=dda_m3}
 T {as M12} 2610 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 1900 0 0 {name=M35 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 1900 0 0 {name=M35 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 1930 0 1 {name=l107 lab=dda_g1}
-C {lab_pin.sym} 130 1900 0 0 {name=l108 lab=dda_m3}
+C {lab_pin.sym} 130 1900 0 0 {name=l108 lab=dda_bias3}
 C {lab_pin.sym} 170 1870 0 1 {name=l109 lab=dda_m3}
 C {lab_pin.sym} 170 1900 0 1 {name=l110 lab=dda_m3}
 T {as M12} 90 1960 0 0 0.2 0.2 {}
@@ -367,15 +367,15 @@ C {sg13g2_pr/cap_cmim.sym} 510 1900 0 0 {name=C4 model=cap_cmim w=18.26u l=18.26
 C {lab_pin.sym} 510 1870 0 1 {name=l111 lab=dda_g2}
 C {lab_pin.sym} 510 1930 0 1 {name=l112 lab=yn1}
 T {0.5 pF C_G} 450 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 870 1900 0 0 {name=M15 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 870 1900 0 0 {name=M15 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 890 1930 0 1 {name=l113 lab=yn1}
-C {lab_pin.sym} 850 1900 0 0 {name=l114 lab=dda_m4}
+C {lab_pin.sym} 850 1900 0 0 {name=l114 lab=dda_bias4}
 C {lab_pin.sym} 890 1870 0 1 {name=l115 lab=dda_m4}
 C {lab_pin.sym} 890 1900 0 1 {name=l116 lab=dda_m4}
 T {as M12} 810 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1230 1900 0 0 {name=M36 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 1900 0 0 {name=M36 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1250 1930 0 1 {name=l117 lab=dda_g2}
-C {lab_pin.sym} 1210 1900 0 0 {name=l118 lab=dda_m4}
+C {lab_pin.sym} 1210 1900 0 0 {name=l118 lab=dda_bias4}
 C {lab_pin.sym} 1250 1870 0 1 {name=l119 lab=dda_m4}
 C {lab_pin.sym} 1250 1900 0 1 {name=l120 lab=dda_m4}
 T {as M12} 1170 1960 0 0 0.2 0.2 {}
@@ -383,15 +383,15 @@ C {sg13g2_pr/cap_cmim.sym} 1590 1900 0 0 {name=C5 model=cap_cmim w=18.26u l=18.2
 C {lab_pin.sym} 1590 1870 0 1 {name=l121 lab=dda_g2}
 C {lab_pin.sym} 1590 1930 0 1 {name=l122 lab=yn2}
 T {0.5 pF C_G} 1530 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1900 0 0 {name=M16 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 1900 0 0 {name=M16 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1970 1930 0 1 {name=l123 lab=yn2}
-C {lab_pin.sym} 1930 1900 0 0 {name=l124 lab=dda_m5}
+C {lab_pin.sym} 1930 1900 0 0 {name=l124 lab=dda_bias5}
 C {lab_pin.sym} 1970 1870 0 1 {name=l125 lab=dda_m5}
 C {lab_pin.sym} 1970 1900 0 1 {name=l126 lab=dda_m5}
 T {as M12} 1890 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2310 1900 0 0 {name=M37 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2310 1900 0 0 {name=M37 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2330 1930 0 1 {name=l127 lab=dda_g2}
-C {lab_pin.sym} 2290 1900 0 0 {name=l128 lab=dda_m5}
+C {lab_pin.sym} 2290 1900 0 0 {name=l128 lab=dda_bias5}
 C {lab_pin.sym} 2330 1870 0 1 {name=l129 lab=dda_m5}
 C {lab_pin.sym} 2330 1900 0 1 {name=l130 lab=dda_m5}
 T {as M12} 2250 1960 0 0 0.2 0.2 {}
@@ -399,15 +399,15 @@ C {sg13g2_pr/cap_cmim.sym} 2670 1900 0 0 {name=C6 model=cap_cmim w=18.26u l=18.2
 C {lab_pin.sym} 2670 1870 0 1 {name=l131 lab=dda_g2}
 C {lab_pin.sym} 2670 1930 0 1 {name=l132 lab=fb}
 T {0.5 pF C_G} 2610 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 2200 0 0 {name=M17 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 2200 0 0 {name=M17 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 2230 0 1 {name=l133 lab=fb}
-C {lab_pin.sym} 130 2200 0 0 {name=l134 lab=dda_m6}
+C {lab_pin.sym} 130 2200 0 0 {name=l134 lab=dda_bias6}
 C {lab_pin.sym} 170 2170 0 1 {name=l135 lab=dda_m6}
 C {lab_pin.sym} 170 2200 0 1 {name=l136 lab=dda_m6}
 T {as M12} 90 2260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 510 2200 0 0 {name=M38 l=0.3u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 2200 0 0 {name=M38 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 530 2230 0 1 {name=l137 lab=dda_g2}
-C {lab_pin.sym} 490 2200 0 0 {name=l138 lab=dda_m6}
+C {lab_pin.sym} 490 2200 0 0 {name=l138 lab=dda_bias6}
 C {lab_pin.sym} 530 2170 0 1 {name=l139 lab=dda_m6}
 C {lab_pin.sym} 530 2200 0 1 {name=l140 lab=dda_m6}
 T {as M12} 450 2260 0 0 0.2 0.2 {}
@@ -571,3 +571,162 @@ C {devices/capa.sym} 1230 3800 0 0 {name=C13 value=10f m=1}
 C {lab_pin.sym} 1230 3770 0 1 {name=l241 lab=w}
 C {lab_pin.sym} 1230 3830 0 1 {name=l242 lab=vss}
 T {wire load estimate} 1170 3860 0 0 0.2 0.2 {}
+T {Element bias, gates one NMOS VGS below each midpoint} 90 4000 0 0 0.25 0.25 {}
+T {Each pair of halves conducts at the VGS of its follower, so its strength follows the sink current and not only the corner} 2000 4000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4100 0 0 {name=M80 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4070 0 1 {name=l612 lab=vdd}
+C {lab_pin.sym} 130 4100 0 0 {name=l613 lab=dda_m1}
+C {lab_pin.sym} 170 4130 0 1 {name=l614 lab=dda_bias1}
+C {lab_pin.sym} 170 4100 0 1 {name=l615 lab=vss}
+T {follower, long so its VGS sets the halves} 90 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 4100 0 0 {name=M81 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 4070 0 1 {name=l616 lab=dda_bias1}
+C {lab_pin.sym} 490 4100 0 0 {name=l617 lab=dda_sink}
+C {lab_pin.sym} 530 4130 0 1 {name=l618 lab=vss}
+C {lab_pin.sym} 530 4100 0 1 {name=l619 lab=vss}
+T {sink, about 1 nA, keeps the follower slow} 450 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 4100 0 0 {name=C31 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 870 4070 0 1 {name=l620 lab=dda_m1}
+C {lab_pin.sym} 870 4130 0 1 {name=l621 lab=yp1}
+T {holds the midpoint halfway at 250 kHz} 810 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 4100 0 0 {name=C32 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 4070 0 1 {name=l622 lab=dda_m1}
+C {lab_pin.sym} 1230 4130 0 1 {name=l623 lab=dda_g1}
+T {twin of C31} 1170 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1590 4100 0 0 {name=C33 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1590 4070 0 1 {name=l624 lab=dda_bias1}
+C {lab_pin.sym} 1590 4130 0 1 {name=l625 lab=dda_m1}
+T {bias rides the midpoint at 250 kHz} 1530 4160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4400 0 0 {name=M82 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4370 0 1 {name=l626 lab=vdd}
+C {lab_pin.sym} 130 4400 0 0 {name=l627 lab=dda_m2}
+C {lab_pin.sym} 170 4430 0 1 {name=l628 lab=dda_bias2}
+C {lab_pin.sym} 170 4400 0 1 {name=l629 lab=vss}
+T {as M80} 90 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 4400 0 0 {name=M83 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 4370 0 1 {name=l630 lab=dda_bias2}
+C {lab_pin.sym} 490 4400 0 0 {name=l631 lab=dda_sink}
+C {lab_pin.sym} 530 4430 0 1 {name=l632 lab=vss}
+C {lab_pin.sym} 530 4400 0 1 {name=l633 lab=vss}
+T {as M81} 450 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 4400 0 0 {name=C34 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 870 4370 0 1 {name=l634 lab=dda_m2}
+C {lab_pin.sym} 870 4430 0 1 {name=l635 lab=yp2}
+T {as C31} 810 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 4400 0 0 {name=C35 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 4370 0 1 {name=l636 lab=dda_m2}
+C {lab_pin.sym} 1230 4430 0 1 {name=l637 lab=dda_g1}
+T {as C31} 1170 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1590 4400 0 0 {name=C36 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1590 4370 0 1 {name=l638 lab=dda_bias2}
+C {lab_pin.sym} 1590 4430 0 1 {name=l639 lab=dda_m2}
+T {as C33} 1530 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 4700 0 0 {name=M84 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4670 0 1 {name=l640 lab=vdd}
+C {lab_pin.sym} 130 4700 0 0 {name=l641 lab=dda_m3}
+C {lab_pin.sym} 170 4730 0 1 {name=l642 lab=dda_bias3}
+C {lab_pin.sym} 170 4700 0 1 {name=l643 lab=vss}
+T {as M80} 90 4760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 4700 0 0 {name=M85 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 4670 0 1 {name=l644 lab=dda_bias3}
+C {lab_pin.sym} 490 4700 0 0 {name=l645 lab=dda_sink}
+C {lab_pin.sym} 530 4730 0 1 {name=l646 lab=vss}
+C {lab_pin.sym} 530 4700 0 1 {name=l647 lab=vss}
+T {as M81} 450 4760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 4700 0 0 {name=C37 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 870 4670 0 1 {name=l648 lab=dda_m3}
+C {lab_pin.sym} 870 4730 0 1 {name=l649 lab=ref}
+T {as C31} 810 4760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 4700 0 0 {name=C38 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 4670 0 1 {name=l650 lab=dda_m3}
+C {lab_pin.sym} 1230 4730 0 1 {name=l651 lab=dda_g1}
+T {as C31} 1170 4760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1590 4700 0 0 {name=C39 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1590 4670 0 1 {name=l652 lab=dda_bias3}
+C {lab_pin.sym} 1590 4730 0 1 {name=l653 lab=dda_m3}
+T {as C33} 1530 4760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 5000 0 0 {name=M86 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 4970 0 1 {name=l654 lab=vdd}
+C {lab_pin.sym} 130 5000 0 0 {name=l655 lab=dda_m4}
+C {lab_pin.sym} 170 5030 0 1 {name=l656 lab=dda_bias4}
+C {lab_pin.sym} 170 5000 0 1 {name=l657 lab=vss}
+T {as M80} 90 5060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 5000 0 0 {name=M87 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 4970 0 1 {name=l658 lab=dda_bias4}
+C {lab_pin.sym} 490 5000 0 0 {name=l659 lab=dda_sink}
+C {lab_pin.sym} 530 5030 0 1 {name=l660 lab=vss}
+C {lab_pin.sym} 530 5000 0 1 {name=l661 lab=vss}
+T {as M81} 450 5060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 5000 0 0 {name=C40 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 870 4970 0 1 {name=l662 lab=dda_m4}
+C {lab_pin.sym} 870 5030 0 1 {name=l663 lab=yn1}
+T {as C31} 810 5060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 5000 0 0 {name=C41 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 4970 0 1 {name=l664 lab=dda_m4}
+C {lab_pin.sym} 1230 5030 0 1 {name=l665 lab=dda_g2}
+T {as C31} 1170 5060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1590 5000 0 0 {name=C42 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1590 4970 0 1 {name=l666 lab=dda_bias4}
+C {lab_pin.sym} 1590 5030 0 1 {name=l667 lab=dda_m4}
+T {as C33} 1530 5060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 5300 0 0 {name=M88 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 5270 0 1 {name=l668 lab=vdd}
+C {lab_pin.sym} 130 5300 0 0 {name=l669 lab=dda_m5}
+C {lab_pin.sym} 170 5330 0 1 {name=l670 lab=dda_bias5}
+C {lab_pin.sym} 170 5300 0 1 {name=l671 lab=vss}
+T {as M80} 90 5360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 5300 0 0 {name=M89 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 5270 0 1 {name=l672 lab=dda_bias5}
+C {lab_pin.sym} 490 5300 0 0 {name=l673 lab=dda_sink}
+C {lab_pin.sym} 530 5330 0 1 {name=l674 lab=vss}
+C {lab_pin.sym} 530 5300 0 1 {name=l675 lab=vss}
+T {as M81} 450 5360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 5300 0 0 {name=C43 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 870 5270 0 1 {name=l676 lab=dda_m5}
+C {lab_pin.sym} 870 5330 0 1 {name=l677 lab=yn2}
+T {as C31} 810 5360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 5300 0 0 {name=C44 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 5270 0 1 {name=l678 lab=dda_m5}
+C {lab_pin.sym} 1230 5330 0 1 {name=l679 lab=dda_g2}
+T {as C31} 1170 5360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1590 5300 0 0 {name=C45 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1590 5270 0 1 {name=l680 lab=dda_bias5}
+C {lab_pin.sym} 1590 5330 0 1 {name=l681 lab=dda_m5}
+T {as C33} 1530 5360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 5600 0 0 {name=M90 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 5570 0 1 {name=l682 lab=vdd}
+C {lab_pin.sym} 130 5600 0 0 {name=l683 lab=dda_m6}
+C {lab_pin.sym} 170 5630 0 1 {name=l684 lab=dda_bias6}
+C {lab_pin.sym} 170 5600 0 1 {name=l685 lab=vss}
+T {as M80} 90 5660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 5600 0 0 {name=M91 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 5570 0 1 {name=l686 lab=dda_bias6}
+C {lab_pin.sym} 490 5600 0 0 {name=l687 lab=dda_sink}
+C {lab_pin.sym} 530 5630 0 1 {name=l688 lab=vss}
+C {lab_pin.sym} 530 5600 0 1 {name=l689 lab=vss}
+T {as M81} 450 5660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 5600 0 0 {name=C46 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 870 5570 0 1 {name=l690 lab=dda_m6}
+C {lab_pin.sym} 870 5630 0 1 {name=l691 lab=fb}
+T {as C31} 810 5660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 5600 0 0 {name=C47 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 5570 0 1 {name=l692 lab=dda_m6}
+C {lab_pin.sym} 1230 5630 0 1 {name=l693 lab=dda_g2}
+T {as C31} 1170 5660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1590 5600 0 0 {name=C48 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1590 5570 0 1 {name=l694 lab=dda_bias6}
+C {lab_pin.sym} 1590 5630 0 1 {name=l695 lab=dda_m6}
+T {as C33} 1530 5660 0 0 0.2 0.2 {}
+T {Sink line for the element bias} 90 5900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 6000 0 0 {name=M92 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 5970 0 1 {name=l696 lab=vdd}
+C {lab_pin.sym} 130 6000 0 0 {name=l697 lab=dda_pb}
+C {lab_pin.sym} 170 6030 0 1 {name=l698 lab=dda_sink}
+C {lab_pin.sym} 170 6000 0 1 {name=l699 lab=vdd}
+T {trickle from the M11 diode} 90 6060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 6000 0 0 {name=M93 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 5970 0 1 {name=l700 lab=dda_sink}
+C {lab_pin.sym} 490 6000 0 0 {name=l701 lab=dda_sink}
+C {lab_pin.sym} 530 6030 0 1 {name=l702 lab=vss}
+C {lab_pin.sym} 530 6000 0 1 {name=l703 lab=vss}
+T {diode, sets the sinks near 1 nA} 450 6060 0 0 0.2 0.2 {}
