@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Settling time after reset release: the last moment any node is more than 2 mV off its operating point."""
+"""Settling time after reset release: from the end of the supply ramp until every node stays within 2 mV of its final value."""
 
 import os
 import sys
@@ -9,6 +9,7 @@ import numpy as np
 import newton_op
 
 T_RELEASE = 5e-6
+T_END = 60e-6
 BAND = 2e-3
 RUNS = ("settle_code32.txt", "settle_code0.txt")
 
@@ -17,8 +18,8 @@ class MeasurementError(Exception):
     pass
 
 
-def read_errors(path):
-    """wrdata file with a single time column and one error column for each node, names in the header."""
+def read_nodes(path):
+    """wrdata file with a single time column and one voltage column for each node, names in the header."""
     with open(path) as handle:
         lines = [line for line in handle.read().splitlines() if line.strip()]
     if not lines:
@@ -47,11 +48,14 @@ def read_errors(path):
     return time, dict(zip(names, data[:, 1:].T))
 
 
-def settle_time(time, error, release=T_RELEASE, band=BAND):
-    """Time after release from which |error| stays within band; fails if it never does."""
+def settle_time(time, voltage, release=T_RELEASE, end=T_END, band=BAND):
+    """Time after release from which the node stays within band of its value at the end of the run."""
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.3f} us, before {end * 1e6:.0f} us")
+    if time[0] > release:
+        raise MeasurementError("the waveform starts after the release")
+    error = voltage - voltage[-1]
     outside = np.nonzero(np.abs(error) > band)[0]
-    if len(outside) and outside[-1] == len(error) - 1:
-        raise MeasurementError("still outside the band at the end of the run")
     if not len(outside):
         return 0.0
     last = outside[-1]
@@ -61,9 +65,9 @@ def settle_time(time, error, release=T_RELEASE, band=BAND):
     return max(crossing - release, 0.0)
 
 
-def worst(time, errors, release=T_RELEASE, band=BAND):
+def worst(time, nodes, release=T_RELEASE, end=T_END, band=BAND):
     """Slowest node and its settling time."""
-    times = {name: settle_time(time, error, release, band) for name, error in errors.items()}
+    times = {name: settle_time(time, voltage, release, end, band) for name, voltage in nodes.items()}
     name = max(times, key=times.get)
     return name, times[name]
 
@@ -80,8 +84,8 @@ def main(argv):
     slowest = None
     try:
         for path in paths:
-            time, errors = read_errors(path)
-            name, settle = worst(time, errors)
+            time, nodes = read_nodes(path)
+            name, settle = worst(time, nodes)
             if slowest is None or settle > slowest[1]:
                 slowest = (f"{os.path.basename(path)}:{name}", settle)
     except (OSError, MeasurementError) as error:
