@@ -156,3 +156,66 @@ The FSM counted two clock edges for one
    An adc_bridge with in_low below in_high passes the clock through X, and Verilog takes both 0 to X and
    X to 1 as posedges, so DONE came at 230 us instead of 276 us. Every input bridge now has one
    threshold (0.45 V).
+
+Corners issue, first pass
+-------------------------
+
+Comparator clock edges still stop ngspice
+   A 40 us transient of the whole IP with the clock running and no tone stopped with "timestep too
+   small" 0.29 us after a rising edge at tt, which is where the comparator's 300 ns delayed clock
+   ramps into its static gates. `set ngdebug` printed only "node vin is nan", the first unknown of the
+   node list. The same deck with the comparator taken out ran to its end. The comparator's timing is
+   being redesigned with regenerated edges; the fix is not in yet.
+
+TA iset diode wasted most of iset
+   The tails took 19 of the diode's 51 units. The diode is now 37 tail units with the same stack, so
+   all of iset reaches the tails, and the DAC unit fell to about 9.3 nA. The first rescale used the old
+   19/51 fraction and left the trim code at 35 (filter bench, tt), because the 14:9:14 triplet weights
+   give a different gm per unit of tail current.
+
+Two TA settings in one cell did not track
+   A second, lightly degenerated TA behind a strap was tried for TA2. Its gm against the multi-tanh
+   triplet's moved from 0.75 to 0.90 across the corners at equal current, against the one or two
+   percent that gm2/gm1 allows. The strap was dropped, since the rewired DDTA2 needs only half of TA2's
+   gm and the triplet with tail weights 14:9:14 compresses about 0.2% at 30 mV.
+
+Self-timed comparator still stops the transient (open)
+   A first self-timed comparator (no RC delays, the evaluation enabled from the hold switch's own
+   gate, completion taken when the SR latch agrees with the winning output, hold A freed by a Schmitt
+   stage once the tail is back at vss) was tried outside main. Its own block bench stopped with
+   "timestep too small" at 52, 162 and 200 us (tt, slow_cold, fast_hot), and the whole-circuit cal at
+   slow_cold stopped at 16 us. `set ngdebug` named only ibias, the first unknown. The saved nodes show
+   the StrongARM regenerating from nearly equal inputs at each stop, where the latch's time constant
+   (about 5 ns) is shorter than the steps ngspice takes. Taking completion from either output alone
+   gave wrong decisions at 30 mV at fast_hot, because the reset pulled the winning output down before
+   the latch flipped. The cell in main is still the RC-timed one.
+
+Start-up settling counts the hold switch's kick
+   With settle_us taken against each node's own value at the end of a 60 us run and the clock
+   running (tried outside main), tt gave 47 us: lp, lp1 and hp settled in 22 to 25 us and the class-AB
+   gates in about 3.3 us, but each falling edge kicks bp by about 2.5 mV for 20 ns when a 6/0.5 um hold
+   switch reconnects. A smaller hold switch is the candidate fix; it is not in yet.
+
+Split MIGD elements stop Newton at slow_cold (open)
+   A DDA half with split MIGD elements (two 8/0.3 um PMOS halves, m=2, gate and well on their
+   midpoint), a four-unit 8/1 um input pair, the class-AB current from units of the output device and
+   a reset release timed by 0.25 ib into 0.38 pF with Schmitt stages was tried outside main. At tt and
+   fast_hot the filter and loop benches found a Newton operating point (loop margin 63.2 and 67.7 deg),
+   but at slow_cold both fell back to a transient operating point, and so did a single ddta in unity
+   gain. With linear stand-ins of 1 and 100 GOhm it converged, with 1 TOhm it did not. The cut-off
+   elements spread 100 to 400 times in current from tt to slow_cold, the pair's gate leakage about 24
+   times, so ten times the leakage at slow_cold (about 11 GOhm a gate) means about 90 MOhm at tt,
+   which costs noise. Elements four and eight times stronger, an anti-parallel odd element, 4/2 um pair
+   units, nodesets, itl1, itl6 and gmin = 1e-15 each still fell back. The way out is probably an odd
+   element whose strength follows a bias current rather than the corner, or less gate leakage on the
+   pair. The cell in main still has the gate-biased elements.
+
+Loop bench with every loop open at once
+   Opening all four DDA loops together left the other DDAs open-loop at AC driving the filter nodes,
+   and the margins and alpha read nonsense. Each loop is opened alone with the other three closed.
+
+Loop margin fell after the iset rescale (open)
+   dda_loop feeds each cell's iset from a 1 uA source. With the 1:1 iset diode that is about 2.7 times
+   the tail current it was, the heavier TA loads w, and the ib 0.5 uA instance fell to 54.3 deg at
+   fast_hot (clean-clone CI run of commit 35b9f69). The fix is the loop bench with each instance's real
+   iset from the DAC at the calibrated code; it is not in yet.
