@@ -219,3 +219,59 @@ Loop margin fell after the iset rescale (open)
    the tail current it was, the heavier TA loads w, and the ib 0.5 uA instance fell to 54.3 deg at
    fast_hot (clean-clone CI run of commit 35b9f69). The fix is the loop bench with each instance's real
    iset from the DAC at the calibrated code; it is not in yet.
+
+Corners issue, second pass
+--------------------------
+
+Biased odd MIGD element, first cuts
+   Each MIGD element is now two PMOS halves whose sources and well sit on their midpoint, with both
+   gates on a node that an NMOS follower holds one gate-source voltage below the midpoint, so the
+   halves conduct in weak inversion at a strength set by the follower's sink current from ib rather
+   than by leakage. The first cut (0.5/4 um halves, a 1/1 um follower, about 9 nA of sink) found no
+   operating point. With 2/4 um halves the migd bench gave 2.49 mV of gate shift at tt: the follower's
+   body effect moved the halves' gate-source voltage with the midpoint because its gm was large next to
+   the bias capacitor, and the halves pulled the midpoint off the halfway point when the capacitors
+   from the midpoint to the two ends were small. Fixed with a follower at about 1 nA (0.15/20 um) and
+   10 x 10 um capacitors from the midpoint to each end: 0.36 mV at tt and 0.43 mV at fast_hot (bench
+   migd, runs of the DDA branch before its merge).
+
+TA bench drove iset from ideal sources
+   bench/ta_gm.sp still fed 1.8 and 7.2 uA into the 1:1 iset diode, about 2.7 times the real tail, at
+   the old 86 and 22 mV swings. It now takes iset from the real bias cell, dac6 and adac3 at the
+   calibrated code and drives each TA at its swing at Q 5.75 and the 20 mVpp tone.
+
+Holding o at vcm counted rectification as compression
+   With every o held at vcm the MIGD elements moved w by up to 23 mV at a 58 mV swing and the held o
+   kept TA1 and TA2 off centre, which the filter never does (C1 and C2 force their mean output current to
+   zero). TA1 read 1.23% at tt. The bench now closes o of TA1 and TA2 back to their own yn2 across 40
+   and 80 pF; TA3 and TA4 drive R1 as in the filter.
+
+Sharp self-timed edges stopped the transient; bounded slew let it run
+   The self-timed comparator of the first pass stopped the cmp bench at 52 us (tt). A version whose
+   senses drove their own pulled-up nodes, with the latch at L = 10 um, stopped at 46 us on a plain
+   clock edge in a quiet state, and `set ngdebug` named only "node clk is nan". What let ngspice run
+   through was the opposite of a sharp edge: no self-timed node may move more than a few hundred mV in
+   one 20 ns step. Every clock-driven device is 1 um long with about 50 fF on its node, the StrongARM
+   runs from a starved 2/10 um tail with 1/10 um latch devices, and the decision flag and SR latch are
+   set through starved devices. The cal bench then ran to its end at tt, slow_cold and fast_hot and on
+   two mismatch samples (runs of the comparator branch before its merge). This departs from the
+   architecture's wording (regenerate every internal edge sharply); the README says so.
+
+Hold A sampled with the StrongARM on
+   With the starved StrongARM still on when hold A reconnected, the pair's gate capacitance shifted the
+   held value by about 70 mV against hold B, and every decision went one way. The decision flag now
+   switches the StrongARM off, and pulls its nodes down through 0.3/10 um devices, before hold A
+   reconnects, so both holds sample with the pair off.
+
+Sense NMOS conducted backwards into the latch
+   An SR set NMOS with its gate on o2 and its source on o1 conducted from o1 into qbi whenever qbi sat
+   low, and that alone decided every comparison. The senses now drive their own pulled-up nodes.
+
+Starved set devices stuck at slow_cold
+   A 1/10 um set PMOS could not beat a 0.3/20 um latch NMOS at 0.9 V and -20 C, and the flag and latch
+   stuck at 0.28 V with four wrong decisions. Fixed with 1/5 um set devices and 0.15/20 um keepers.
+
+Two cal runs ended without output
+   Two cal runs of the comparator branch (fast_hot and tt) ended mid-way with no output and no ngspice
+   message, while other simulations on the machine were being stopped by their owners. The cause is
+   not known; both were run again detached and ran to their ends.
