@@ -730,3 +730,36 @@ C {lab_pin.sym} 490 6000 0 0 {name=l701 lab=dda_sink}
 C {lab_pin.sym} 530 6030 0 1 {name=l702 lab=vss}
 C {lab_pin.sym} 530 6000 0 1 {name=l703 lab=vss}
 T {diode, sets the sinks near 1 nA} 450 6060 0 0 0.2 0.2 {}
+T {Idle bias for the Schmitt inner nodes and the TA} 90 6200 0 0 0.25 0.25 {}
+T {In each Schmitt the inner node of the stack that is off sat on pA of leakage at slow_cold, and so did every TA node with iset4 at A2 code 0.
+A few nA from the bias lines gives them a real DC path, so Newton can find the operating point.} 90 6230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 6400 0 0 {name=M94 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 6370 0 1 {name=l704 lab=rst_n1}
+C {lab_pin.sym} 130 6400 0 0 {name=l705 lab=ib}
+C {lab_pin.sym} 170 6430 0 1 {name=l706 lab=vss}
+C {lab_pin.sym} 170 6400 0 1 {name=l707 lab=vss}
+T {a few nA, holds n1} 90 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 510 6400 0 0 {name=M95 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 530 6430 0 1 {name=l708 lab=rst_p1}
+C {lab_pin.sym} 490 6400 0 0 {name=l709 lab=dda_pb}
+C {lab_pin.sym} 530 6370 0 1 {name=l710 lab=vdd}
+C {lab_pin.sym} 530 6400 0 1 {name=l711 lab=vdd}
+T {as M92, holds p1} 450 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 870 6400 0 0 {name=M96 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 890 6370 0 1 {name=l712 lab=rst_n2}
+C {lab_pin.sym} 850 6400 0 0 {name=l713 lab=ib}
+C {lab_pin.sym} 890 6430 0 1 {name=l714 lab=vss}
+C {lab_pin.sym} 890 6400 0 1 {name=l715 lab=vss}
+T {as M94, holds n2} 810 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1230 6400 0 0 {name=M97 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1250 6430 0 1 {name=l716 lab=rst_p2}
+C {lab_pin.sym} 1210 6400 0 0 {name=l717 lab=dda_pb}
+C {lab_pin.sym} 1250 6370 0 1 {name=l718 lab=vdd}
+C {lab_pin.sym} 1250 6400 0 1 {name=l719 lab=vdd}
+T {as M92, holds p2} 1170 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 6400 0 0 {name=M98 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1610 6430 0 1 {name=l720 lab=iset}
+C {lab_pin.sym} 1570 6400 0 0 {name=l721 lab=dda_pb}
+C {lab_pin.sym} 1610 6370 0 1 {name=l722 lab=vdd}
+C {lab_pin.sym} 1610 6400 0 1 {name=l723 lab=vdd}
+T {as M92, TA floor current} 1530 6460 0 0 0.2 0.2 {}
