@@ -275,3 +275,35 @@ Two cal runs ended without output
    Two cal runs of the comparator branch (fast_hot and tt) ended mid-way with no output and no ngspice
    message, while other simulations on the machine were being stopped by their owners. The cause is
    not known; both were run again detached and ran to their ends.
+
+Reset Schmitt inner nodes and an idle TA4 sat on leakage
+   In each reset Schmitt stage the inner node of the stack that is off was held only by a balance of
+   leakages, about 1e12 Ohm at slow_cold (an injected AC current at 1e-9 Hz in a one-ddta hand deck).
+   At A2 code 0, TA4 got only adac3's off-switch leakage (42 pA at tt), so every TA4 node hung on 0.4 to
+   1.6 GOhm. Fixed with a few nA from the bias lines into each inner node (M94 to M97) and a floor
+   current of 5 to 12 nA into iset (M98): those nodes are now 5 to 18 MOhm. The calibration absorbs the
+   1% it adds to TA1 to TA3 (one code at tt).
+
+Filter operating point at slow_cold (open)
+   The filter bench still finds no Newton operating point at slow_cold, after three attempts of this
+   issue each recorded above or here: the split cut-off elements (first pass), the biased odd elements,
+   and the leakage-held nodes mended. Gmin stepping shunts every node to ground, the MIGD gates collapse
+   to 0.03 to 0.26 V, every DDA pair turns off and its class-AB output falls to 0 V, and the TAs drive
+   bp1 and lp1 to the rail. As the shunt falls the DDAs recover one after another, and that chain is a
+   turning point that the stepping can't pass: at 4.7e-11 S with the real elements, 4e-10 S with ideal
+   4 nA follower sinks or linear 1 GOhm elements, 4e-9 S with linear 100 MOhm. Only linear 10 MOhm
+   elements converged, which the noise and the integrator loading rule out. Source stepping fails at
+   0.37% of the supply for a reason not found. Nodesets from the tt solution, an operating point with
+   rst high, 0 C and 27 C on the slow models, and larger follower sinks all still failed. Four
+   independent ddtas in unity gain with ideal sources fail at slow_cold with o on voltage sources and
+   converge with o on 1 kOhm, and `rshunt = 1e12` makes even one ddta fail. What is left to try is
+   structural: an element whose current grows steeply with the voltage across it, a DDA whose output
+   doesn't default to a rail when its pair is off, or a bench that seeds the operating point from a
+   solution at the same corner. The whole-circuit cal transient, which starts from an unpowered
+   circuit, runs at slow_cold.
+
+Follower bias spreads nine times over the corners (open)
+   The MIGD followers' sink is 0.34, 1.13 and 3.1 nA at slow_cold, tt and fast_hot, because the
+   M92, M93 and M81 mirrors mix 1.2 um and 0.15 um wide devices. Each half is then 1.6 GOhm, 310 MOhm
+   and 55 MOhm, so an element on bp1 or lp1 is about 110 MOhm at fast_hot. Ideal 1 nA sinks spread
+   about three times. Not changed yet.
