@@ -307,3 +307,14 @@ Follower bias spreads nine times over the corners (open)
    M92, M93 and M81 mirrors mix 1.2 um and 0.15 um wide devices. Each half is then 1.6 GOhm, 310 MOhm
    and 55 MOhm, so an element on bp1 or lp1 is about 110 MOhm at fast_hot. Ideal 1 nA sinks spread
    about three times. Not changed yet.
+
+Whole-circuit transient stops after reset release (open)
+   In the signoff run of commit 8f68116 the cal bench ran to its end at tt, slow_cold, fast_hot, at
+   0.85 V and on mismatch samples 1 to 4, but sample 5 stopped with "timestep too small" at 32.03 us.
+   A copy of that run with `set ngdebug` stopped at the same time and printed only "non-convergence,
+   node ibias is nan", the first unknown. The stop falls 28 ns after a rising clock edge and about 2 us
+   after reset release, where each ddta's late release frees o and the class-AB gate. The startup
+   bench stopped in the same way 0.97 us (slow_cold) and 0.66 us (fast_hot, sample 2) after reset
+   release. The reset network's Schmitt stages still switch with minimum-size devices in well under one
+   step, which is what stopped the comparator until its self-timed nodes were slew-bounded; the same
+   treatment of the reset network is the next thing to try.

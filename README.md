@@ -49,7 +49,31 @@ bp's DC is vcm less TA2's input offset (1 to 2 mV sigma), which against mid-rail
 
 While rst_n is low, switches in each MI-DDTA tie the class-AB gates to their bias, the MIGD gates to their
 return and the integrator nodes to vcm, so that the filter starts at its operating point instead of
-waiting for pseudo-resistors with time constants of milliseconds.
+waiting for pseudo-resistors with time constants of milliseconds. The MIGD gates are freed on rst, and
+the o nodes and class-AB gates 1 to 2 us later, timed by a bias current into a capacitor.
+
+## Where we depart from the specification
+
+We made three changes to what the specification names, each for a reason we measured.
+
+The MIGD pseudo-resistors are biased, not cut off. Each element is two 0.5/4 um PMOS halves whose
+sources and well sit on their midpoint, and both gates ride one NMOS gate-source voltage below that
+midpoint on a follower fed with about 1 nA from the cell's ib. The element is odd (equal current for equal
+and opposite voltage), and its strength follows a bias current instead of leakage. A cut-off 4/0.13 um
+PMOS carries 74 fA at 30 mV at slow_cold against 0.1 to 0.27 pA of gate tunnelling of the DDA pair, so it
+can't hold the gate at slow_cold, while at fast_hot the same device carries 2.8 nA (hand runs of one
+device). The biased element gives 1.8 to 6.5 GOhm at slow_cold against 0.14 pA of pair leakage a gate
+(a hand deck of one element with its sink line, run before the DDA half was merged).
+
+The comparator does not compare bp with mid-rail. It holds bp at each falling clock edge and compares
+the live bp with that held value at the next rising edge, as described above, because bp's DC is vcm less
+TA2's offset.
+
+The comparator's self-timed nodes are slowed down rather than regenerated sharply. Every clock-driven
+device is 1 um long with about 50 fF on its node, and the StrongARM, its decision flag and the SR latch
+run from starved devices, so that no internal node moves more than a few hundred mV in one 20 ns step
+of the transient. With sharp self-timed edges ngspice stopped the whole-circuit transient with
+"timestep too small" (Design failures, "Sharp self-timed edges stopped the transient").
 
 ## Results
 
