@@ -54,7 +54,7 @@ the o nodes and class-AB gates 1 to 2 us later, timed by a bias current into a c
 
 ## Where we depart from the specification
 
-We made three changes to what the specification names, each for a reason we measured.
+We made three changes to what the specification names, each for the reason given with it.
 
 The MIGD pseudo-resistors are biased, not cut off. Each element is two 0.5/4 um PMOS halves whose
 sources and well sit on their midpoint, and both gates ride one NMOS gate-source voltage below that
@@ -77,30 +77,60 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 
 ## Results
 
-The figures below come from the `signoff run signoff/digshade.toml` inside one `.ci/run` on a clean
-clone of commit 35b9f69 (2026-12-24, 578 s for the benches on 8 cores), on schematics: no block is
-drawn yet, so nothing is extracted. Unmet rows are listed with their reasons in `signoff/pending`.
+The figures below come from one `signoff run signoff/digshade.toml` of commit 8f68116 (2026-12-24,
+22 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. Unmet rows are
+listed with their reasons in `signoff/pending`.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| cal_typical | f0 within 3%, tt | 0.0074% (code 35, f0 250.02 kHz) | met |
-| f0_calibrated | within 3%, every corner | tt 0.0074%; slow_cold and fast_hot stop with "timestep too small" | unmet |
-| f0_calibrated_mismatch | within 3%, 5 samples | every sample stops with "timestep too small" | unmet |
-| done_time | 300 us | 246 us at tt; the other corners stop before DONE | unmet |
-| supply_current | 60 uA, tt | 47.4 uA | met |
+| cal_typical | f0 within 3%, tt | 1.25% (code 38, f0 253.1 kHz) | met |
+| f0_calibrated | within 3%, every corner | 1.25% (tt, code 38), 1.04% (slow_cold, code 20), 0.47% (fast_hot, code 55) | met |
+| f0_calibrated_mismatch | within 3%, 5 samples at tt | 0.39, 0.28, 0.91, 0.21%; sample 5 stops with "timestep too small" at 32 us | unmet |
+| done_time | 300 us | 246 us at every corner | met |
+| supply_current | 60 uA, tt | 50.7 uA | met |
 | dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.327 LSB | met |
-| q_calibrated | 4.25 to 5.75, every corner | 4.85 (tt), 4.65 (fast_hot), no operating point at slow_cold | unmet |
-| input_noise | 250 uVrms, tt | 217.7 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
-| dda_phase_margin | 55 deg, every corner | 55.7 (tt), 57.5 (slow_cold), 54.3 deg (fast_hot) | unmet |
-| startup | 20 us | no figure: nodes still outside 2 mV at the end of the 60 us run (tt, fast_hot); transient-op fallback at slow_cold | unmet |
-| cal_0v85 (stretch) | within 3% at 0.85 V | 0.50% (tt), 0.78% (fast_hot); slow_cold stops | unmet |
+| q_calibrated | 4.25 to 5.75, every corner | 4.75 (tt), 4.47 (fast_hot), no Newton operating point at slow_cold | unmet |
+| input_noise | 250 uVrms, tt | 211.2 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
+| dda_phase_margin | 55 deg, every corner | 62.7 (tt), 67.2 deg (fast_hot), no Newton operating point at slow_cold | unmet |
+| startup | 20 us | 50.8 us (tt), 42.8 us (fast_hot); slow_cold stops with "timestep too small" | unmet |
+| cal_0v85 (stretch) | within 3% at 0.85 V | 0.39% (tt), 0.20% (slow_cold), 0.98% (fast_hot) | met |
 | model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
 | fsm_bench, fsm_reset, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | not built |
 
-The calibration at tt settles on the same code (35) as the filter bench's search by AC phase. The
-project's own rows ta_compression_hp and ta_compression_bp (3.10% and 0.79% at worst) and
-filter_dc_offset (9.8 mV at tt, 15.7 mV at fast_hot, no operating point at slow_cold) are pending
-too; the TA bench still feeds the iset of the old 51-unit diode.
+The project's own rows from the same run:
+
+| row | limit | figure | state |
+|---|---|---|---|
+| ta_compression_hp, _bp, _lp, _bp1 | gm change 0.5% at each TA's swing | 0.089, 0.145, 0.041, 0.077% at fast_hot; no Newton operating point at tt and slow_cold | unmet |
+| filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 14.7 mV (fast_hot), no Newton operating point at slow_cold | unmet |
+| filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 5.0, 7.8, 16.1 mV; samples 4 and 5 fall back to a transient operating point | unmet |
+| migd_rectification | 1 mV | 0.36 mV (tt), 0.43 mV (fast_hot), no Newton operating point at slow_cold | unmet |
+| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 63.0, 61.6, 62.3 deg; samples 2 and 3 give no figure | unmet |
+| startup_mismatch | 20 us, 5 samples at fast_hot | 41.9 to 44.0 us; sample 2 stops with "timestep too small" | unmet |
+| cmp_decisions | 0 wrong decisions | 0 at every corner | met |
+| cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
+
+The whole-circuit calibration now runs to its end at every corner. Away from typical the filter's own
+DC operating point is what fails: at slow_cold ngspice's gmin and source stepping can't find it, and at
+tt a few mismatch samples or trial codes need the transient fallback, which every bench refuses.
+
+Supply current by block at tt with the calibrated code 38, the clock parked and no tone (the
+supply_split bench at tt on commit 0c4d7c7, mean over 80 to 100 us):
+
+| block | current |
+|---|---|
+| bias reference into ibias | 1.00 uA |
+| bias cell | 4.18 uA |
+| dac6 | 3.28 uA |
+| adac3, A1 at code 2 | 1.06 uA |
+| adac3, A2 at code 0 | 0.16 uA |
+| DDTA1 | 10.49 uA |
+| DDTA2 | 17.94 uA |
+| DDTA3 | 6.22 uA |
+| DDTA4 | 5.82 uA |
+| comparator, clock parked | 0.005 uA |
+| logic drivers | 0.001 uA |
+| total | 50.16 uA |
 
 ## Using it
 
