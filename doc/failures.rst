@@ -318,3 +318,13 @@ Whole-circuit transient stops after reset release (open)
    release. The reset network's Schmitt stages still switch with minimum-size devices in well under one
    step, which is what stopped the comparator until its self-timed nodes were slew-bounded; the same
    treatment of the reset network is the next thing to try.
+
+Start-up settling is the filter's own (open)
+   With the slew-bounded comparator its kick on bp fell to 0.5 to 0.8 mV, yet the startup bench of the
+   comparator branch still gave 29.8 us (tt), 40.9 us (slow_cold) and 23.1 us (fast_hot) with the DAC
+   held at code 0, and 23.6 to 35.6 us on five samples at fast_hot. Hand copies of the deck with the
+   clock held at 0 (tt to 40 us, slow_cold to 60 us) followed the clocked runs to 0.1 mV, and lp
+   settled at 33.55 us at slow_cold both ways, so neither the comparator nor its kick sets the time.
+   The class-AB gates settle in 2.5 to 4.1 us; lp, lp1 and hp wander by a few mV until 25 to 40 us.
+   With the DDA half of this pass the signoff run of commit 8f68116 gave 50.8 us (tt) and 42.8 us
+   (fast_hot). The slow mode of the filter after release is not found yet.

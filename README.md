@@ -78,7 +78,8 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 ## Results
 
 The figures below come from one `signoff run signoff/digshade.toml` of commit 8f68116 (2026-12-24,
-22 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. Unmet rows are
+22 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. The `.ci/run` of
+commit 5d762ae on a clean clone (22 minutes in all, SIGNOFF OPEN) gave the same figures. Unmet rows are
 listed with their reasons in `signoff/pending`.
 
 | row | limit | figure | state |
