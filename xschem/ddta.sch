@@ -763,3 +763,22 @@ C {lab_pin.sym} 1570 6400 0 0 {name=l721 lab=dda_pb}
 C {lab_pin.sym} 1610 6370 0 1 {name=l722 lab=vdd}
 C {lab_pin.sym} 1610 6400 0 1 {name=l723 lab=vdd}
 T {as M92, TA floor current} 1530 6460 0 0 0.2 0.2 {}
+T {Slew limit for the reset stages} 90 6560 0 0 0.25 0.25 {}
+T {A reset stage that switches inside one transient step stopped ngspice with a NaN after release.
+About 50 fF on each switched node keeps every edge over several steps.} 90 6590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 6760 0 0 {name=C49 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 150 6730 0 1 {name=l724 lab=rst_hold}
+C {lab_pin.sym} 150 6790 0 1 {name=l725 lab=vss}
+T {50 fF, slows rst_hold} 90 6820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 510 6760 0 0 {name=C50 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 510 6730 0 1 {name=l726 lab=rst_go}
+C {lab_pin.sym} 510 6790 0 1 {name=l727 lab=vss}
+T {50 fF, slows rst_go} 450 6820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 870 6760 0 0 {name=C51 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 870 6730 0 1 {name=l728 lab=rst_gate}
+C {lab_pin.sym} 870 6790 0 1 {name=l729 lab=vss}
+T {50 fF, slows rst_gate} 810 6820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1230 6760 0 0 {name=C52 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1230 6730 0 1 {name=l730 lab=rst_late}
+C {lab_pin.sym} 1230 6790 0 1 {name=l731 lab=vss}
+T {50 fF, slows rst_late} 1170 6820 0 0 0.2 0.2 {}
