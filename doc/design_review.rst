@@ -129,7 +129,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - blocker
      - The comparator's clock-driven and self-timed nodes are slew-bounded (1 um devices, about 50 fF a node, starved StrongARM, flag and latch), the long reset devices are gone (C6), and every node that sat on leakage got a bias-current path.
      - Cal bench to its end at tt, slow_cold, fast_hot, 0.85 V and five mismatch samples.
-     - signoff run of commit 8f68116: cal ran to its end at tt (1.25%), slow_cold (1.04%), fast_hot (0.47%), at 0.85 V on all three and on samples 1 to 4; sample 5 stopped at 32.03 us, where `set ngdebug` names only ibias (row f0_calibrated_mismatch pending with a 'tool:' reason).
+     - signoff run of commit 8f68116: cal ran to its end at tt (1.25%), slow_cold (1.04%), fast_hot (0.47%), at 0.85 V on all three and on samples 1 to 4; sample 5 stopped at 32.03 us, where `set ngdebug` names only ibias. With the reset stages slew-limited (commit 28c2f2e, signoff sim) all five samples run to their end, 0.50 to 1.14% (row f0_calibrated_mismatch met), and startup runs at every corner.
    * - C2
      - The filter's operating point fails at slow process, and benches printed figures from ngspice's silent transient-op fallback (390 mV of DC offset at slow_cold).
      - blocker

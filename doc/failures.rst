@@ -328,3 +328,11 @@ Start-up settling is the filter's own (open)
    The class-AB gates settle in 2.5 to 4.1 us; lp, lp1 and hp wander by a few mV until 25 to 40 us.
    With the DDA half of this pass the signoff run of commit 8f68116 gave 50.8 us (tt) and 42.8 us
    (fast_hot). The slow mode of the filter after release is not found yet.
+
+Reset stages slew-limited
+   A copy of the stopped sample-5 cal run with 50 fF on rst_hold, rst_go, rst_gate and rst_late of
+   every ddta ran past 32.03 us to its end (code 38, f0 1.03% off), and a copy of the slow_cold startup
+   run ran through (36.7 us). The cell now has a 5.8 x 5.8 um cap_cmim on each of those nodes (C49 to
+   C52). With them the cal bench ran to its end on all five samples at tt (0.50 to 1.14%), and the
+   startup bench at every corner and on all five samples at fast_hot (signoff sim runs of commit
+   28c2f2e). The start-up time itself is still the filter's own, 36.7 to 50.6 us.

@@ -79,21 +79,23 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 
 The figures below come from one `signoff run signoff/digshade.toml` of commit 8f68116 (2026-12-24,
 22 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. The `.ci/run` of
-commit 5d762ae on a clean clone (22 minutes in all, SIGNOFF OPEN) gave the same figures. Unmet rows are
-listed with their reasons in `signoff/pending`.
+commit 5d762ae on a clean clone (22 minutes in all, SIGNOFF OPEN) gave the same figures. Commit
+28c2f2e then slowed the ddta's reset stages, which changes only the transient benches; the cal and
+startup rows marked with that commit come from `signoff sim` runs of it. Unmet rows are listed with
+their reasons in `signoff/pending`.
 
 | row | limit | figure | state |
 |---|---|---|---|
 | cal_typical | f0 within 3%, tt | 1.25% (code 38, f0 253.1 kHz) | met |
 | f0_calibrated | within 3%, every corner | 1.25% (tt, code 38), 1.04% (slow_cold, code 20), 0.47% (fast_hot, code 55) | met |
-| f0_calibrated_mismatch | within 3%, 5 samples at tt | 0.39, 0.28, 0.91, 0.21%; sample 5 stops with "timestep too small" at 32 us | unmet |
+| f0_calibrated_mismatch | within 3%, 5 samples at tt | 0.82, 0.50, 1.14, 0.94, 0.58% (signoff sim of the cal bench on commit 28c2f2e) | met |
 | done_time | 300 us | 246 us at every corner | met |
 | supply_current | 60 uA, tt | 50.7 uA | met |
 | dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.327 LSB | met |
 | q_calibrated | 4.25 to 5.75, every corner | 4.75 (tt), 4.47 (fast_hot), no Newton operating point at slow_cold | unmet |
 | input_noise | 250 uVrms, tt | 211.2 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
 | dda_phase_margin | 55 deg, every corner | 62.7 (tt), 67.2 deg (fast_hot), no Newton operating point at slow_cold | unmet |
-| startup | 20 us | 50.8 us (tt), 42.8 us (fast_hot); slow_cold stops with "timestep too small" | unmet |
+| startup | 20 us | 50.6 us (tt), 36.7 us (slow_cold), 39.2 us (fast_hot) (signoff sim of the startup bench on commit 28c2f2e) | unmet |
 | cal_0v85 (stretch) | within 3% at 0.85 V | 0.39% (tt), 0.20% (slow_cold), 0.98% (fast_hot) | met |
 | model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
 | fsm_bench, fsm_reset, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | not built |
@@ -107,7 +109,7 @@ The project's own rows from the same run:
 | filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 5.0, 7.8, 16.1 mV; samples 4 and 5 fall back to a transient operating point | unmet |
 | migd_rectification | 1 mV | 0.36 mV (tt), 0.43 mV (fast_hot), no Newton operating point at slow_cold | unmet |
 | dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 63.0, 61.6, 62.3 deg; samples 2 and 3 give no figure | unmet |
-| startup_mismatch | 20 us, 5 samples at fast_hot | 41.9 to 44.0 us; sample 2 stops with "timestep too small" | unmet |
+| startup_mismatch | 20 us, 5 samples at fast_hot | 37.7 to 43.1 us (signoff sim on commit 28c2f2e) | unmet |
 | cmp_decisions | 0 wrong decisions | 0 at every corner | met |
 | cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
 
