@@ -87,7 +87,7 @@ Second review
      - major
      - A pseudo-resistor across every divider capacitor, including ref and fb, so each gate sits at the mean of its inputs and the DDA keeps DC feedback; reset keeps w in feedback (dda_g2 tied to fb).
      - Row filter_dc_offset: the largest offset of hp, bp, lp, bp1 and lp1 from vcm at the operating point, which is where the pseudo-resistors settle.
-     - Signoff run of commit 8f68116: 8.2 mV (tt), 14.7 mV (fast_hot), no value at slow_cold; on mismatch samples 5.0, 7.8 and 16.1 mV, two samples without a figure (both pending). The MIGD elements are now odd (row migd_rectification, 0.36 mV at tt).
+     - Signoff run of commit 8f68116: 8.2 mV (tt), 14.7 mV (fast_hot), no value at slow_cold; on mismatch samples 5.0, 7.8 and 16.1 mV, two samples without a figure; in the clean-clone CI run of commit 86da5db, 5.3 to 10.7 mV on all five (met). The MIGD elements are now odd (row migd_rectification, 0.36 mV at tt).
    * - R2-2
      - Q, noise and phase margin can be signed off on schematics although the rows ask for extracted MI-DDTAs.
      - major
@@ -135,7 +135,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - blocker
      - Every bench refuses the transient-op fallback. The MIGD elements are biased from a current, and the reset Schmitt inner nodes and an idle TA4 got a few nA of bias.
      - Every bench's post script fails a run whose log shows "Transient op started" (bench/newton_op.py, tests/test_newton_op.py); row filter_dc_offset at every corner, and filter_dc_offset_mismatch on five samples.
-     - signoff run of commit 8f68116: no figure is taken from a fallback. filter_dc_offset 8.2 mV (tt) and 14.7 mV (fast_hot); at slow_cold the filter has no Newton operating point (three attempts in the design failures); filter_dc_offset_mismatch 5.0, 7.8, 16.1 mV with two samples falling back.
+     - signoff run of commit 8f68116: no figure is taken from a fallback. filter_dc_offset 8.2 mV (tt) and 14.7 mV (fast_hot); at slow_cold the filter has no Newton operating point (three attempts in the design failures); filter_dc_offset_mismatch 5.0, 7.8, 16.1 mV with two samples falling back; after the reset capacitors changed the mismatch draws, 5.3 to 10.7 mV on all five samples (clean-clone CI run of commit 86da5db, row met).
    * - C3
      - The gate-biased MIGD pseudo-resistors conduct about 13 times more one way at 86 mV; TA1's apparent gm drops and f0 lands about 2.6% high at slow_cold.
      - blocker
@@ -147,7 +147,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - major
      - dda_loop holds the four DDAs as wired, opens one loop at a time inside the cell with a replica of the fb branch on w, o on its real node, the comparator on bp, and each instance's ib and iset from the real bias, dac6 and adac3 cells at the trimmed code.
      - Bench dda_loop at every corner (row dda_phase_margin) and on five samples (row dda_phase_margin_mismatch).
-     - signoff run of commit 8f68116: 62.7 deg (tt, DDTA1), 67.2 deg (fast_hot), no Newton operating point at slow_cold; dda_phase_margin_mismatch 63.0, 61.6, 62.3 deg on three samples, two give no figure.
+     - signoff run of commit 8f68116: 62.7 deg (tt, DDTA1), 67.2 deg (fast_hot), no Newton operating point at slow_cold; dda_phase_margin_mismatch 63.0, 61.6, 62.3 deg on three samples, two give no figure; in the clean-clone CI run of commit 86da5db, 62.4 to 63.7 deg on four samples, sample 4 without a figure.
    * - C5
      - The class-AB current hangs on a 0.36/1 um diode against 2/1 um output fingers: 17% of output current per sigma at 85 C.
      - major
@@ -165,7 +165,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - major
      - The DDA pair is four 8/1 um fingers a side.
      - Row filter_dc_offset_mismatch; input_noise.
-     - signoff run of commit 8f68116: filter_dc_offset_mismatch 5.0, 7.8 and 16.1 mV on three samples; input_noise 211.2 uVrms.
+     - signoff run of commit 8f68116: filter_dc_offset_mismatch 5.0, 7.8 and 16.1 mV on three samples; input_noise 211.2 uVrms. In the clean-clone CI run of commit 86da5db: 5.3 to 10.7 mV on all five samples (met).
    * - C8
      - Noise 312 uVrms against 250 and supply 63.4 uA against 60; current alone can't buy the noise.
      - major

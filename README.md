@@ -82,7 +82,8 @@ The figures below come from one `signoff run signoff/digshade.toml` of commit 8f
 commit 5d762ae on a clean clone (22 minutes in all, SIGNOFF OPEN) gave the same figures. Commit
 28c2f2e then slowed the ddta's reset stages, which changes only the transient benches; the cal and
 startup rows marked with that commit come from `signoff sim` runs of it. Unmet rows are listed with
-their reasons in `signoff/pending`.
+their reasons in `signoff/pending`. The new capacitors also shift the fixed-seed mismatch draws, so
+the mismatch rows of the filter and loop benches are quoted from the clean-clone CI run of 86da5db.
 
 | row | limit | figure | state |
 |---|---|---|---|
@@ -106,9 +107,9 @@ The project's own rows from the same run:
 |---|---|---|---|
 | ta_compression_hp, _bp, _lp, _bp1 | gm change 0.5% at each TA's swing | 0.089, 0.145, 0.041, 0.077% at fast_hot; no Newton operating point at tt and slow_cold | unmet |
 | filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 14.7 mV (fast_hot), no Newton operating point at slow_cold | unmet |
-| filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 5.0, 7.8, 16.1 mV; samples 4 and 5 fall back to a transient operating point | unmet |
+| filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 8.6, 5.3, 10.7, 6.5, 8.3 mV (clean-clone CI run of 86da5db) | met |
 | migd_rectification | 1 mV | 0.36 mV (tt), 0.43 mV (fast_hot), no Newton operating point at slow_cold | unmet |
-| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 63.0, 61.6, 62.3 deg; samples 2 and 3 give no figure | unmet |
+| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 63.0, 63.7, 63.6, 62.4 deg; sample 4 gives no figure (clean-clone CI run of 86da5db) | unmet |
 | startup_mismatch | 20 us, 5 samples at fast_hot | 37.7 to 43.1 us (signoff sim on commit 28c2f2e) | unmet |
 | cmp_decisions | 0 wrong decisions | 0 at every corner | met |
 | cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
