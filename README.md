@@ -80,7 +80,7 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 The figures below come from one `signoff run signoff/digshade.toml` of commit 8f68116 (2026-12-24,
 22 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. The `.ci/run` of
 commit 5d762ae on a clean clone (22 minutes in all, SIGNOFF OPEN) gave the same figures. Commit
-28c2f2e then slowed the ddta's reset stages, which changes only the transient benches; the cal and
+28c2f2e then slowed the ddta's reset stages, which the transient benches feel most; the cal and
 startup rows marked with that commit come from `signoff sim` runs of it. Unmet rows are listed with
 their reasons in `signoff/pending`. The new capacitors also shift the fixed-seed mismatch draws, so
 the mismatch rows of the filter and loop benches are quoted from the clean-clone CI run of 86da5db.
