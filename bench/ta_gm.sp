@@ -89,40 +89,38 @@ cw4    w4     0  0.5p
 .control
 set num_threads=1
 
-* tail headroom, worst of the three tail stacks of the four TAs
+* tail headroom, worst of the three tail stacks of the four TAs, and the tail currents, which the
+* 1:1 iset diode makes equal to each iset
 op
+set sides = ( a b c )
+set tail_devices = ( 74 76 75 )
 let margins = vector(12)
-let margins[0] = v(xta1.ta_sa) - v(xta1.ta_ta) - @n.xta1.xm74.nsg13_lv_nmos[vdss]
-let margins[1] = v(xta1.ta_sb) - v(xta1.ta_tb) - @n.xta1.xm76.nsg13_lv_nmos[vdss]
-let margins[2] = v(xta1.ta_sc) - v(xta1.ta_tc) - @n.xta1.xm75.nsg13_lv_nmos[vdss]
-let margins[3] = v(xta2.ta_sa) - v(xta2.ta_ta) - @n.xta2.xm74.nsg13_lv_nmos[vdss]
-let margins[4] = v(xta2.ta_sb) - v(xta2.ta_tb) - @n.xta2.xm76.nsg13_lv_nmos[vdss]
-let margins[5] = v(xta2.ta_sc) - v(xta2.ta_tc) - @n.xta2.xm75.nsg13_lv_nmos[vdss]
-let margins[6] = v(xta3.ta_sa) - v(xta3.ta_ta) - @n.xta3.xm74.nsg13_lv_nmos[vdss]
-let margins[7] = v(xta3.ta_sb) - v(xta3.ta_tb) - @n.xta3.xm76.nsg13_lv_nmos[vdss]
-let margins[8] = v(xta3.ta_sc) - v(xta3.ta_tc) - @n.xta3.xm75.nsg13_lv_nmos[vdss]
-let margins[9] = v(xta4.ta_sa) - v(xta4.ta_ta) - @n.xta4.xm74.nsg13_lv_nmos[vdss]
-let margins[10] = v(xta4.ta_sb) - v(xta4.ta_tb) - @n.xta4.xm76.nsg13_lv_nmos[vdss]
-let margins[11] = v(xta4.ta_sc) - v(xta4.ta_tc) - @n.xta4.xm75.nsg13_lv_nmos[vdss]
+set slot = 0
+set tails = ( )
+foreach ta 1 2 3 4
+  foreach stack 1 2 3
+    set side = $sides[$stack]
+    set device = $tail_devices[$stack]
+    let margins[$slot] = v(xta{$ta}.ta_s{$side}) - v(xta{$ta}.ta_t{$side}) - @n.xta{$ta}.xm{$device}.nsg13_lv_nmos[vdss]
+    let next = $slot + 1
+    set slot = "$&next"
+  end
+  let tail = 1e6 * (@n.xta{$ta}.xm51.nsg13_lv_nmos[ids] + @n.xta{$ta}.xm53.nsg13_lv_nmos[ids] + @n.xta{$ta}.xm52.nsg13_lv_nmos[ids])
+  set tails = ( $tails "$&tail" )
+  echo "ta{$ta}_tail_ua = $&tail"
+end
 let tail_margin_mv = 1e3 * vecmin(margins)
 echo "tail_margin_mv = $&tail_margin_mv"
-
-* tail currents, which the 1:1 iset diode makes equal to each iset
-let iset1_ua = 1e6 * (@n.xta1.xm51.nsg13_lv_nmos[ids] + @n.xta1.xm53.nsg13_lv_nmos[ids] + @n.xta1.xm52.nsg13_lv_nmos[ids])
-let iset2_ua = 1e6 * (@n.xta2.xm51.nsg13_lv_nmos[ids] + @n.xta2.xm53.nsg13_lv_nmos[ids] + @n.xta2.xm52.nsg13_lv_nmos[ids])
-let iset3_ua = 1e6 * (@n.xta3.xm51.nsg13_lv_nmos[ids] + @n.xta3.xm53.nsg13_lv_nmos[ids] + @n.xta3.xm52.nsg13_lv_nmos[ids])
-let iset4_ua = 1e6 * (@n.xta4.xm51.nsg13_lv_nmos[ids] + @n.xta4.xm53.nsg13_lv_nmos[ids] + @n.xta4.xm52.nsg13_lv_nmos[ids])
-echo "ta1_tail_ua = $&iset1_ua"
-echo "ta2_tail_ua = $&iset2_ua"
-echo "ta3_tail_ua = $&iset3_ua"
-echo "ta4_tail_ua = $&iset4_ua"
 
 * The gm is the fundamental of the o current over that of w - vcm, taken over four whole periods
 * once the release and the loops on TA1 and TA2 have settled. The first run is the small-signal
 * reference at a tenth of each swing, where the compression is a hundredth of that at the swing.
-* Results go to shell variables because each transient opens a new plot.
-set tails = ( "$&iset1_ua" "$&iset2_ua" "$&iset3_ua" "$&iset4_ua" )
-set pass = small
+* Results go to lists of shell variables, four for the small run and then four for the tone,
+* because each transient opens a new plot.
+set gms = ( )
+set peaks = ( )
+set means = ( )
+set swings = ( )
 foreach scale 0.1 1
   alterparam level = $scale
   reset
@@ -146,55 +144,29 @@ foreach scale 0.1 1
     let up = imax - imean
     let down = imean - imin
     let peak = (up + down + abs(up - down)) / 2 / ($tails[$ta] * 1e-6)
-    set gm_$pass$ta = "$&g"
-    set peak_$pass$ta = "$&peak"
-    set w_$pass$ta = "$&wmean"
     let swing = 2 * sqrt(vas^2 + vac^2) / 16e-6
-    set swing_$pass$ta = "$&swing"
+    set gms = ( $gms "$&g" )
+    set peaks = ( $peaks "$&peak" )
+    set means = ( $means "$&wmean" )
+    set swings = ( $swings "$&swing" )
   end
-  set pass = tone
 end
 
-* a rectified offset can raise the apparent gm as well as lower it, so the change is unsigned
-let ta1_gm_us = 1e6 * $gm_small1
-let ta2_gm_us = 1e6 * $gm_small2
-let ta3_gm_us = 1e6 * $gm_small3
-let ta4_gm_us = 1e6 * $gm_small4
-let ta1_gm_change_pct = 100 * abs(1 - $gm_tone1 / $gm_small1)
-let ta2_gm_change_pct = 100 * abs(1 - $gm_tone2 / $gm_small2)
-let ta3_gm_change_pct = 100 * abs(1 - $gm_tone3 / $gm_small3)
-let ta4_gm_change_pct = 100 * abs(1 - $gm_tone4 / $gm_small4)
-echo "ta1_gm_us = $&ta1_gm_us"
-echo "ta2_gm_us = $&ta2_gm_us"
-echo "ta3_gm_us = $&ta3_gm_us"
-echo "ta4_gm_us = $&ta4_gm_us"
-echo "ta1_gm_change_pct = $&ta1_gm_change_pct"
-echo "ta2_gm_change_pct = $&ta2_gm_change_pct"
-echo "ta3_gm_change_pct = $&ta3_gm_change_pct"
-echo "ta4_gm_change_pct = $&ta4_gm_change_pct"
-
-* the swing that each TA saw, a little low on TA1 and TA2 with their loops
-let ta1_swing_mv = 1e3 * $swing_tone1
-let ta2_swing_mv = 1e3 * $swing_tone2
-let ta3_swing_mv = 1e3 * $swing_tone3
-let ta4_swing_mv = 1e3 * $swing_tone4
-echo "ta1_swing_mv = $&ta1_swing_mv"
-echo "ta2_swing_mv = $&ta2_swing_mv"
-echo "ta3_swing_mv = $&ta3_swing_mv"
-echo "ta4_swing_mv = $&ta4_swing_mv"
-
+* a rectified offset can raise the apparent gm as well as lower it, so the change is unsigned;
+* the swing that each TA saw is a little low on TA1 and TA2 with their loops, and the w shift is
 * the DC that the MIGD elements add to w at the swing, against the small-signal run
-let ta1_w_shift_mv = 1e3 * ($w_tone1 - $w_small1)
-let ta2_w_shift_mv = 1e3 * ($w_tone2 - $w_small2)
-let ta3_w_shift_mv = 1e3 * ($w_tone3 - $w_small3)
-let ta4_w_shift_mv = 1e3 * ($w_tone4 - $w_small4)
-echo "ta1_w_shift_mv = $&ta1_w_shift_mv"
-echo "ta2_w_shift_mv = $&ta2_w_shift_mv"
-echo "ta3_w_shift_mv = $&ta3_w_shift_mv"
-echo "ta4_w_shift_mv = $&ta4_w_shift_mv"
-echo "ta1_peak_to_tail = $peak_tone1"
-echo "ta2_peak_to_tail = $peak_tone2"
-echo "ta3_peak_to_tail = $peak_tone3"
-echo "ta4_peak_to_tail = $peak_tone4"
+foreach ta 1 2 3 4
+  let tone = $ta + 4
+  set tone = "$&tone"
+  let gm_us = 1e6 * $gms[$ta]
+  let change_pct = 100 * abs(1 - $gms[$tone] / $gms[$ta])
+  let swing_mv = 1e3 * $swings[$tone]
+  let shift_mv = 1e3 * ($means[$tone] - $means[$ta])
+  echo "ta{$ta}_gm_us = $&gm_us"
+  echo "ta{$ta}_gm_change_pct = $&change_pct"
+  echo "ta{$ta}_swing_mv = $&swing_mv"
+  echo "ta{$ta}_w_shift_mv = $&shift_mv"
+  echo "ta{$ta}_peak_to_tail = $peaks[$tone]"
+end
 .endc
 .end
