@@ -32,8 +32,8 @@ XMIPrnd rndb rnd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 $ L 0.5u, low off c
 XMJrnd rndp rndb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ min L, lowest off current
 XMJPrnd rndp rndb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 $ L 0.5u, low off current
 * iset1 array, 9.3 nA unit
-XMU1F n1f iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=44 $ 44 fixed units, WL for DNL
-XMS1F iset1 vss n1f vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=44 $ always on, same drop as a switch
+XMU1F n1f iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=56 $ 56 fixed units set the range floor
+XMS1F iset1 vss n1f vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=56 $ always on, same drop as a switch
 XMU1d0 n1d0 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=1 $ 1 unit, one draw per m
 XMS1d0 iset1 d0b n1d0 vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1 $ m scales with weight, equal vds
 XMD1d0 vss d0p n1d0 vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1 $ dump, matches the output switch
@@ -57,8 +57,8 @@ XMS1rnd iset1 rndb n1rnd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 $ half width, sa
 XMD1rnd vss rndp n1rnd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 $ dump, matches the output switch
 CW2 iset1 vss 10f $ wire load estimate
 * iset2 array, 18.5 nA unit, twice iset1 for TA2
-XMU2F n2f iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=88 $ 44 fixed units, WL for DNL
-XMS2F iset2 vss n2f vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=44 $ always on, same drop as a switch
+XMU2F n2f iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=112 $ 56 fixed units set the range floor
+XMS2F iset2 vss n2f vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=56 $ always on, same drop as a switch
 XMU2d0 n2d0 iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=2 $ 1 unit, one draw per m
 XMS2d0 iset2 d0b n2d0 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=1 $ m scales with weight, equal vds
 XMD2d0 vss d0p n2d0 vdd sg13_lv_pmos w=0.6u l=1u ng=1 m=1 $ dump, matches the output switch
