@@ -95,21 +95,18 @@ rrep4  lp   rep4 1e12
 xrep4  rep4 vcm  ib4 vdd 0  fb_replica
 
 
+* Every operating point starts from nodesets that bench/seed_op.py finds for the deck at its DAC
+* code and with its loop opened, because ngspice's own stepping can't reach it at slow_cold. The
+* circuit is sourced anew for each, with the same mismatch draws, so the AC settings follow it.
 .control
+shell python3 $ROOT/bench/seed_op.py
+source seeded.sp
 op
 let high = v(vdd)
 set high = "$&high"
 
 * Trim code by the phase of bp at 250 kHz, as the filter bench finds it. The loops are closed for
 * this by shrinking the openings.
-alter lb1 = 1e-12
-alter lb2 = 1e-12
-alter lb3 = 1e-12
-alter lb4 = 1e-12
-alter cb1 = 1e-21
-alter cb2 = 1e-21
-alter cb3 = 1e-21
-alter cb4 = 1e-21
 set code = 0
 set weight = 32
 repeat 7
@@ -120,18 +117,24 @@ repeat 7
   end
   set trial = "$&trial"
   let level = (floor($trial / 32) - 2 * floor($trial / 64)) * $high
-  alter vd5 dc = $&level
+  set d5 = "$&level"
   let level = (floor($trial / 16) - 2 * floor($trial / 32)) * $high
-  alter vd4 dc = $&level
+  set d4 = "$&level"
   let level = (floor($trial / 8) - 2 * floor($trial / 16)) * $high
-  alter vd3 dc = $&level
+  set d3 = "$&level"
   let level = (floor($trial / 4) - 2 * floor($trial / 8)) * $high
-  alter vd2 dc = $&level
+  set d2 = "$&level"
   let level = (floor($trial / 2) - 2 * floor($trial / 4)) * $high
-  alter vd1 dc = $&level
+  set d1 = "$&level"
   let level = ($trial - 2 * floor($trial / 2)) * $high
-  alter vd0 dc = $&level
+  set d0 = "$&level"
   if $weight >= 1
+    shell python3 $ROOT/bench/seed_op.py vd5=$d5 vd4=$d4 vd3=$d3 vd2=$d2 vd1=$d1 vd0=$d0
+    source seeded.sp
+    foreach ta 1 2 3 4
+      alter lb{$ta} = 1e-12
+      alter cb{$ta} = 1e-21
+    end
     alter vsrcac acmag = 1
     ac lin 1 250k 250k
     let phase = ph(v(bp))
@@ -142,129 +145,46 @@ repeat 7
     set weight = "$&half"
   end
 end
-alter vrnd dc = $high
-alter vsrcac acmag = 0
 echo "trim_code = $code"
 
-* open one loop at a time, the other three closed, and measure it
-* DDTA1
-alter lb1 = 1e5
-alter cb1 = 1
-alter rrep1 = 1e-3
-alter vinj1 acmag = 1
-alter lb2 = 1e-12
-alter cb2 = 1e-21
-alter rrep2 = 1e12
-alter vinj2 acmag = 0
-alter lb3 = 1e-12
-alter cb3 = 1e-21
-alter rrep3 = 1e12
-alter vinj3 acmag = 0
-alter lb4 = 1e-12
-alter cb4 = 1e-21
-alter rrep4 = 1e12
-alter vinj4 acmag = 0
-ac dec 40 100k 1g
-let loop_db = db(-v(hp) / v(fb1))
-let loop_deg = 180 / pi * cph(-v(hp) / v(fb1))
-meas ac unity when loop_db = 0 fall = 1
-meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
-let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
-let unity_mhz = unity / 1e6
-set pm1 = "$&margin"
-set ugf1 = "$&unity_mhz"
-
-* DDTA2
-alter lb1 = 1e-12
-alter cb1 = 1e-21
-alter rrep1 = 1e12
-alter vinj1 acmag = 0
-alter lb2 = 1e5
-alter cb2 = 1
-alter rrep2 = 1e-3
-alter vinj2 acmag = 1
-alter lb3 = 1e-12
-alter cb3 = 1e-21
-alter rrep3 = 1e12
-alter vinj3 acmag = 0
-alter lb4 = 1e-12
-alter cb4 = 1e-21
-alter rrep4 = 1e12
-alter vinj4 acmag = 0
-ac dec 40 100k 1g
-let loop_db = db(-v(bp) / v(fb2))
-let loop_deg = 180 / pi * cph(-v(bp) / v(fb2))
-meas ac unity when loop_db = 0 fall = 1
-meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
-let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
-let unity_mhz = unity / 1e6
-set pm2 = "$&margin"
-set ugf2 = "$&unity_mhz"
-
-* DDTA3
-alter lb1 = 1e-12
-alter cb1 = 1e-21
-alter rrep1 = 1e12
-alter vinj1 acmag = 0
-alter lb2 = 1e-12
-alter cb2 = 1e-21
-alter rrep2 = 1e12
-alter vinj2 acmag = 0
-alter lb3 = 1e5
-alter cb3 = 1
-alter rrep3 = 1e-3
-alter vinj3 acmag = 1
-alter lb4 = 1e-12
-alter cb4 = 1e-21
-alter rrep4 = 1e12
-alter vinj4 acmag = 0
-ac dec 40 100k 1g
-let loop_db = db(-v(w3) / v(fb3))
-let loop_deg = 180 / pi * cph(-v(w3) / v(fb3))
-meas ac unity when loop_db = 0 fall = 1
-meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
-let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
-let unity_mhz = unity / 1e6
-set pm3 = "$&margin"
-set ugf3 = "$&unity_mhz"
-
-* DDTA4
-alter lb1 = 1e-12
-alter cb1 = 1e-21
-alter rrep1 = 1e12
-alter vinj1 acmag = 0
-alter lb2 = 1e-12
-alter cb2 = 1e-21
-alter rrep2 = 1e12
-alter vinj2 acmag = 0
-alter lb3 = 1e-12
-alter cb3 = 1e-21
-alter rrep3 = 1e12
-alter vinj3 acmag = 0
-alter lb4 = 1e5
-alter cb4 = 1
-alter rrep4 = 1e-3
-alter vinj4 acmag = 1
-ac dec 40 100k 1g
-let loop_db = db(-v(lp) / v(fb4))
-let loop_deg = 180 / pi * cph(-v(lp) / v(fb4))
-meas ac unity when loop_db = 0 fall = 1
-meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
-let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
-let unity_mhz = unity / 1e6
-set pm4 = "$&margin"
-set ugf4 = "$&unity_mhz"
+* Open one loop at a time at the trimmed code with the half unit on, the other three closed, and
+* measure it. The opened loop's replica of its fb branch is switched onto w.
+set outputs = ( hp bp w3 lp )
+set pms = ( )
+set ugfs = ( )
+foreach open 1 2 3 4
+  shell python3 $ROOT/bench/seed_op.py vd5=$d5 vd4=$d4 vd3=$d3 vd2=$d2 vd1=$d1 vd0=$d0 vrnd=$high rrep{$open}=1e-3
+  source seeded.sp
+  foreach ta 1 2 3 4
+    if $ta = $open
+      alter vinj{$ta} acmag = 1
+    else
+      alter lb{$ta} = 1e-12
+      alter cb{$ta} = 1e-21
+    end
+  end
+  set out = $outputs[$open]
+  ac dec 40 100k 1g
+  let loop_db = db(-v($out) / v(fb{$open}))
+  let loop_deg = 180 / pi * cph(-v($out) / v(fb{$open}))
+  meas ac unity when loop_db = 0 fall = 1
+  meas ac phase_at_unity find loop_deg when loop_db = 0 fall = 1
+  let margin = 180 + phase_at_unity - 360 * floor((180 + phase_at_unity) / 360)
+  let unity_mhz = unity / 1e6
+  set pms = ( $pms "$&margin" )
+  set ugfs = ( $ugfs "$&unity_mhz" )
+end
 
 let pmv = vector(4)
 let ugv = vector(4)
-let pmv[0] = $pm1
-let pmv[1] = $pm2
-let pmv[2] = $pm3
-let pmv[3] = $pm4
-let ugv[0] = $ugf1
-let ugv[1] = $ugf2
-let ugv[2] = $ugf3
-let ugv[3] = $ugf4
+let pmv[0] = $pms[1]
+let pmv[1] = $pms[2]
+let pmv[2] = $pms[3]
+let pmv[3] = $pms[4]
+let ugv[0] = $ugfs[1]
+let ugv[1] = $ugfs[2]
+let ugv[2] = $ugfs[3]
+let ugv[3] = $ugfs[4]
 let pm_ddta1_deg = pmv[0]
 let pm_ddta2_deg = pmv[1]
 let pm_ddta3_deg = pmv[2]

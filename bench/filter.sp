@@ -40,10 +40,12 @@ cbp    bp  0  0.5p
 clp    lp  0  0.5p
 chp    hp  0  0.5p
 
-* starting guesses for the operating point, shared with the other whole-filter benches
-.include $ROOT/bench/filter_nodesets.sp
-
+* Every operating point starts from nodesets that bench/seed_op.py finds for the deck at its DAC
+* code, because ngspice's own stepping can't reach it at slow_cold. The circuit is sourced anew for
+* each code, with the same mismatch draws.
 .control
+shell python3 $ROOT/bench/seed_op.py
+source seeded.sp
 op
 let high = v(vdd)
 set high = "$&high"
@@ -60,7 +62,8 @@ let dc_offset_mv = 1e3 * vecmax(offsets)
 echo "dc_offset_mv = $&dc_offset_mv"
 
 * successive approximation on the phase of bp at 250 kHz, as the calibration decides;
-* the search state lives in shell variables because each ac run opens a new plot
+* the search state lives in shell variables because each ac run opens a new plot and each code
+* sources a new circuit
 set code = 0
 set weight = 32
 repeat 7
@@ -71,18 +74,20 @@ repeat 7
   end
   set trial = "$&trial"
   let level = (floor($trial / 32) - 2 * floor($trial / 64)) * $high
-  alter vd5 dc = $&level
+  set d5 = "$&level"
   let level = (floor($trial / 16) - 2 * floor($trial / 32)) * $high
-  alter vd4 dc = $&level
+  set d4 = "$&level"
   let level = (floor($trial / 8) - 2 * floor($trial / 16)) * $high
-  alter vd3 dc = $&level
+  set d3 = "$&level"
   let level = (floor($trial / 4) - 2 * floor($trial / 8)) * $high
-  alter vd2 dc = $&level
+  set d2 = "$&level"
   let level = (floor($trial / 2) - 2 * floor($trial / 4)) * $high
-  alter vd1 dc = $&level
+  set d1 = "$&level"
   let level = ($trial - 2 * floor($trial / 2)) * $high
-  alter vd0 dc = $&level
+  set d0 = "$&level"
   if $weight >= 1
+    shell python3 $ROOT/bench/seed_op.py vd5=$d5 vd4=$d4 vd3=$d3 vd2=$d2 vd1=$d1 vd0=$d0
+    source seeded.sp
     ac lin 1 250k 250k
     let phase = ph(v(bp))
     if phase < 0
@@ -94,7 +99,8 @@ repeat 7
 end
 
 * the last pass above set the trimmed code; add the half unit, as after DONE
-alter vrnd dc = $high
+shell python3 $ROOT/bench/seed_op.py vd5=$d5 vd4=$d4 vd3=$d3 vd2=$d2 vd1=$d1 vd0=$d0 vrnd=$high
+source seeded.sp
 echo "trim_code = $code"
 
 * Q from the -3 dB points: f0 = sqrt(f_lo f_hi) holds exactly for a second-order bandpass

@@ -23,8 +23,12 @@ xro o ref 0 rppd w=1u l=77u m=1 b=0
 
 .option method=gear reltol=1e-4
 
+* the operating point starts from nodesets that bench/seed_op.py finds for the deck, because
+* ngspice's own stepping can't reach it at every corner
 .control
 set num_threads=1
+shell python3 $ROOT/bench/seed_op.py
+source seeded.sp
 save xdut.dda_g1 w
 
 * The gate settles on its elements with a time constant near 2 ms at slow_cold, so the run is

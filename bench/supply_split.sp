@@ -1,7 +1,7 @@
 Digshade supply current by block at the calibrated code, clock parked and no tone
 
-* calibrated state at tt: DAC code 35 with the half unit on, A1 code 2, A2 code 0
-.param dac_code = 35
+* calibrated state at tt: DAC code 25 (81 units) with the half unit on, A1 code 2, A2 code 0
+.param dac_code = 25
 .param t_ramp = 5u
 .param t_release = 30u
 

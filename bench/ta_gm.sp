@@ -1,8 +1,8 @@
 TA describing-function gm of the four ddta instances at their swings in the calibrated filter
 
-* calibrated state at tt: DAC code 35 with the half unit on, A1 code 2; TA4 at A2 code 7, its
-* highest pin code
-.param dac_code = 35
+* calibrated state at tt: DAC code 25 (81 units) with the half unit on, A1 code 2; TA4 at A2
+* code 7, its highest pin code
+.param dac_code = 25
 .param a1_code = 2
 .param a2_code = 7
 
@@ -86,8 +86,12 @@ cw4    w4     0  0.5p
 
 .option method=gear reltol=1e-5
 
+* the operating point starts from nodesets that bench/seed_op.py finds for the deck, because
+* ngspice's own stepping can't reach it at every corner
 .control
 set num_threads=1
+shell python3 $ROOT/bench/seed_op.py
+source seeded.sp
 
 * tail headroom, worst of the three tail stacks of the four TAs, and the tail currents, which the
 * 1:1 iset diode makes equal to each iset

@@ -584,7 +584,7 @@ C {lab_pin.sym} 530 4070 0 1 {name=l616 lab=dda_bias1}
 C {lab_pin.sym} 490 4100 0 0 {name=l617 lab=dda_sink}
 C {lab_pin.sym} 530 4130 0 1 {name=l618 lab=vss}
 C {lab_pin.sym} 530 4100 0 1 {name=l619 lab=vss}
-T {sink, about 1 nA, keeps the follower slow} 450 4160 0 0 0.2 0.2 {}
+T {sink, a quarter of M92, keeps the follower slow} 450 4160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 870 4100 0 0 {name=C31 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 870 4070 0 1 {name=l620 lab=dda_m1}
 C {lab_pin.sym} 870 4130 0 1 {name=l621 lab=yp1}
@@ -724,12 +724,12 @@ C {lab_pin.sym} 130 6000 0 0 {name=l697 lab=dda_pb}
 C {lab_pin.sym} 170 6030 0 1 {name=l698 lab=dda_sink}
 C {lab_pin.sym} 170 6000 0 1 {name=l699 lab=vdd}
 T {trickle from the M11 diode} 90 6060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 510 6000 0 0 {name=M93 l=4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 510 6000 0 0 {name=M93 l=20u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 530 5970 0 1 {name=l700 lab=dda_sink}
 C {lab_pin.sym} 490 6000 0 0 {name=l701 lab=dda_sink}
 C {lab_pin.sym} 530 6030 0 1 {name=l702 lab=vss}
 C {lab_pin.sym} 530 6000 0 1 {name=l703 lab=vss}
-T {diode, sets the sinks near 1 nA} 450 6060 0 0 0.2 0.2 {}
+T {diode, four units of the sink} 450 6060 0 0 0.2 0.2 {}
 T {Idle bias for the Schmitt inner nodes and the TA} 90 6200 0 0 0.25 0.25 {}
 T {In each Schmitt the inner node of the stack that is off sat on pA of leakage at slow_cold, and so did every TA node with iset4 at A2 code 0.
 A few nA from the bias lines gives them a real DC path, so Newton can find the operating point.} 90 6230 0 0 0.2 0.2 {}
