@@ -135,19 +135,19 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - blocker
      - Every bench refuses the transient-op fallback. The MIGD elements are biased from a current, and the reset Schmitt inner nodes and an idle TA4 got a few nA of bias.
      - Every bench's post script fails a run whose log shows "Transient op started" (bench/newton_op.py, tests/test_newton_op.py); row filter_dc_offset at every corner, and filter_dc_offset_mismatch on five samples.
-     - signoff run of commit 8f68116: no figure is taken from a fallback. filter_dc_offset 8.2 mV (tt) and 14.7 mV (fast_hot); at slow_cold the filter has no Newton operating point (three attempts in the design failures); filter_dc_offset_mismatch 5.0, 7.8, 16.1 mV with two samples falling back; after the reset capacitors changed the mismatch draws, 5.3 to 10.7 mV on all five samples (clean-clone CI run of commit 86da5db, row met).
+     - signoff run of commit 8f68116: no figure is taken from a fallback. filter_dc_offset 8.2 mV (tt) and 14.7 mV (fast_hot); at slow_cold the filter has no Newton operating point (three attempts in the design failures); filter_dc_offset_mismatch 5.0, 7.8, 16.1 mV with two samples falling back; after the reset capacitors changed the mismatch draws, 5.3 to 10.7 mV on all five samples (clean-clone CI run of commit 86da5db, row met). With each operating point seeded by a continuation beside the bench (bench/seed_op.py), signoff run of commit 9d20ecc: filter_dc_offset 8.2 mV (tt), 4.3 mV (slow_cold), 14.4 mV (fast_hot), met; filter_dc_offset_mismatch 5.2 to 10.8 mV, met; no bench figure comes from a fallback, and only ta_gm at slow_cold still finds no operating point.
    * - C3
      - The gate-biased MIGD pseudo-resistors conduct about 13 times more one way at 86 mV; TA1's apparent gm drops and f0 lands about 2.6% high at slow_cold.
      - blocker
      - Each MIGD element is two PMOS halves with sources and well on their midpoint and gates one follower VGS below it, the follower fed with about 1 nA from ib; capacitors from the midpoint to both ends keep it odd at 250 kHz.
      - Bench migd (row migd_rectification, the gate's DC shift at 90 mV); ta_compression rows; cal code against the filter bench's trim code.
-     - signoff run of commit 8f68116: migd_rectification 0.36 mV (tt) and 0.43 mV (fast_hot) against 1 mV, no figure at slow_cold; ta_compression rows 0.04 to 0.15% at fast_hot, no figure at tt and slow_cold; cal code 38 against the filter trim 37 at tt and 55 against 55 at fast_hot.
+     - signoff run of commit 8f68116: migd_rectification 0.36 mV (tt) and 0.43 mV (fast_hot) against 1 mV, no figure at slow_cold; ta_compression rows 0.04 to 0.15% at fast_hot, no figure at tt and slow_cold; cal code 38 against the filter trim 37 at tt and 55 against 55 at fast_hot. Signoff run of commit 9d20ecc (follower diode of four sink units, 56-unit DAC): migd_rectification 0.49, 0.53 and 0.48 mV at tt, slow_cold and fast_hot, met; ta_compression rows 0.05 to 0.36% at tt and 0.02 to 0.14% at fast_hot, no figure at slow_cold; cal code against filter trim code 26 and 25 (tt), 8 and 8 (slow_cold), 43 and 43 (fast_hot).
    * - C4
      - dda_loop loaded every DDA with 1 pF and broke the loop outside the fb divider; with its real loads DDTA1 had 0.4 deg of margin at fast_hot.
      - major
      - dda_loop holds the four DDAs as wired, opens one loop at a time inside the cell with a replica of the fb branch on w, o on its real node, the comparator on bp, and each instance's ib and iset from the real bias, dac6 and adac3 cells at the trimmed code.
      - Bench dda_loop at every corner (row dda_phase_margin) and on five samples (row dda_phase_margin_mismatch).
-     - signoff run of commit 8f68116: 62.7 deg (tt, DDTA1), 67.2 deg (fast_hot), no Newton operating point at slow_cold; dda_phase_margin_mismatch 63.0, 61.6, 62.3 deg on three samples, two give no figure; in the clean-clone CI run of commit 86da5db, 62.4 to 63.7 deg on four samples, sample 4 without a figure.
+     - signoff run of commit 8f68116: 62.7 deg (tt, DDTA1), 67.2 deg (fast_hot), no Newton operating point at slow_cold; dda_phase_margin_mismatch 63.0, 61.6, 62.3 deg on three samples, two give no figure; in the clean-clone CI run of commit 86da5db, 62.4 to 63.7 deg on four samples, sample 4 without a figure. Signoff run of commit 9d20ecc: 62.7 (tt), 53.5 (slow_cold, DDTA2, unmet) and 67.2 deg (fast_hot); dda_phase_margin_mismatch 61.6 to 63.7 deg on all five samples, met.
    * - C5
      - The class-AB current hangs on a 0.36/1 um diode against 2/1 um output fingers: 17% of output current per sigma at 85 C.
      - major
@@ -177,7 +177,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - major
      - settle_us is taken against each node's own value at the end of a 60 us run; filter_dc_offset bounds the end state.
      - Bench startup at every corner; row startup_mismatch on five samples at fast_hot.
-     - signoff run of commit 8f68116: startup 50.8 us at tt and 42.8 us at fast_hot against 20 (slowest node lp1, the same with the clock stopped); startup_mismatch 41.9 to 44.0 us, one sample stopped.
+     - signoff run of commit 8f68116: startup 50.8 us at tt and 42.8 us at fast_hot against 20 (slowest node lp1, the same with the clock stopped); startup_mismatch 41.9 to 44.0 us, one sample stopped. Signoff run of commit 9d20ecc: 45.5 (tt), 43.7 (slow_cold), 35.6 us (fast_hot), startup_mismatch 34.3 to 41.2 us; dac6's reference line sets the floor (Design failures, "Start-up settling, attempts of this pass").
    * - R3-1
      - With bp = -2 bp1, TA2 sees 44 to 52 mV at the 40 mVpp tone and f0 lands 3.6 to 4.8% off in total.
      - blocker
@@ -201,7 +201,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - major
      - TA4 degenerated like TA1 (one TA design for all four); the FSM keeps A1 at its default during calibration.
      - Cal at fast_hot with A2 code 7 and at slow_cold with A1 code 7 (make crossings, outside CI).
-     - make crossings on commit 0c4d7c7: A1 code 7 at slow_cold ended on code 20, 0.020% off; A2 code 7 at fast_hot ran into code 63 and the ring-down gave no f0 (listed under review_runs).
+     - make crossings on commit 0c4d7c7: A1 code 7 at slow_cold ended on code 20, 0.020% off; A2 code 7 at fast_hot ran into code 63 and the ring-down gave no f0 (listed under review_runs). With 56 fixed DAC units (signoff sim on the DAC branch of this pass) A2 code 7 at fast_hot lands on code 51, but at its Q of 4.0 the ring-down measure finds three crossings and gives no f0; still listed under review_runs.
 
 Crossings of the specification's ranges
 ---------------------------------------

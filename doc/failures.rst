@@ -284,7 +284,7 @@ Reset Schmitt inner nodes and an idle TA4 sat on leakage
    current of 5 to 12 nA into iset (M98): those nodes are now 5 to 18 MOhm. The calibration absorbs the
    1% it adds to TA1 to TA3 (one code at tt).
 
-Filter operating point at slow_cold (open)
+Filter operating point at slow_cold (mended in the third pass)
    The filter bench still finds no Newton operating point at slow_cold, after three attempts of this
    issue each recorded above or here: the split cut-off elements (first pass), the biased odd elements,
    and the leakage-held nodes mended. Gmin stepping shunts every node to ground, the MIGD gates collapse
@@ -302,7 +302,7 @@ Filter operating point at slow_cold (open)
    solution at the same corner. The whole-circuit cal transient, which starts from an unpowered
    circuit, runs at slow_cold.
 
-Follower bias spreads nine times over the corners (open)
+Follower bias spreads nine times over the corners (mended in the third pass)
    The MIGD followers' sink is 0.34, 1.13 and 3.1 nA at slow_cold, tt and fast_hot, because the
    M92, M93 and M81 mirrors mix 1.2 um and 0.15 um wide devices. Each half is then 1.6 GOhm, 310 MOhm
    and 55 MOhm, so an element on bp1 or lp1 is about 110 MOhm at fast_hot. Ideal 1 nA sinks spread
@@ -336,3 +336,75 @@ Reset stages slew-limited
    C52). With them the cal bench ran to its end on all five samples at tt (0.50 to 1.14%), and the
    startup bench at every corner and on all five samples at fast_hot (signoff sim runs of commit
    28c2f2e). The start-up time itself is still the filter's own, 36.7 to 50.6 us.
+
+Corners issue, third pass
+-------------------------
+
+Follower bias spread mended, first at a cost
+   The follower sinks now mirror a diode of four sink units (M93, 0.15/20 um, m = 4) instead of a
+   1.2/4 um device, so the element bias no longer mixes narrow and wide NMOS. Hand runs of the bias
+   chain gave M92 5.2, 8.1 and 12.1 nA at slow_cold, tt and fast_hot, so each sink now carries 1.3,
+   2.0 and 3.0 nA against 0.34, 1.13 and 3.1 nA before. A diode of one unit (each sink equal to M92)
+   made the elements four to seven times stronger at tt and fast_hot and cost Q 4.05 at fast_hot, 1.12
+   and 1.27 mV of gate shift at tt and slow_cold, and 240 uVrms of noise at tt (signoff sim of the
+   filter and migd benches on the operating-point branch of this pass); two units gave Q 4.33, 0.76 mV
+   and 223 uVrms. Four units give Q 4.73 (tt), 4.44 (fast_hot) and 5.01 (slow_cold), 215.8 uVrms at tt
+   and 0.53 mV of gate shift at slow_cold (signoff sim of the filter and migd benches on commit
+   9d20ecc).
+
+Operating point at slow_cold, fourth attempt: a continuation beside the bench
+   `set ngdebug` showed that the first Newton attempt always ends in NaN, even from nodesets on every
+   node at ngspice's transient-op solution; PSP103 under OSDI has no voltage limiting. Gmin stepping
+   stalls near 9.4e-10 S on a branch where the DDA outputs sit at ground, with the real elements and
+   with linear 100 MOhm ones alike. Source stepping stops in turn at 0.38% of the supply (the MIGD
+   midpoints, held only by PMOS devices), 1.5% (the reset network), 18% (the comparator's SR latch)
+   and 19% (the follower nodes). Newton converges in 1.5 s, though, when it starts from a true DC
+   solution of a nearby circuit. A continuation with 1 GOhm to ref on the weak ddta nodes failed: the
+   resistors overrode the DDAs' DC feedback through their elements, w3 sat at 0.05 V, and the steps
+   folded between 50 and 100 MOhm. Resistors across each MIGD half keep that feedback: solved at
+   1 MOhm by ngspice's own stepping, then at 10 MOhm to 10 GOhm each from the step before, and the
+   last step as nodesets of the unchanged deck lets Newton converge directly (bench/seed_op.py).
+   Each DAC code needs its own start: Newton from the nodesets of code 0 failed at code 32, so the
+   filter and dda_loop benches run the continuation at every trial code and source the seeded deck
+   again. With it the filter bench at slow_cold gives q 5.01, 204.2 uVrms, 4.29 mV of offset and trim
+   code 20, dda_loop gives its first slow_cold figure, migd its first slow_cold figure (0.53 mV), and
+   dda_loop's five samples at tt all converge, 61.6 to 63.7 deg (signoff sim on this branch).
+
+ta_gm at slow_cold still has no operating point (open)
+   In the ta_gm bench at slow_cold, with reset held for the operating point, the continuation's first
+   step fails even with 10 kOhm across each MIGD half. With reset released it runs from 1 MOhm to
+   500 MOhm and then fails at 1 GOhm, although no node moves by more than 0.1 mV from one step to the
+   next; adding the device-internal nodes to the nodesets changed nothing. The cause is not found.
+   At tt the bench now converges (ta_compression rows met there).
+
+DDA phase margin at slow_cold (open)
+   Its first figure is 53.5 deg on DDTA2, against 55, with its unity-gain frequency at 19.4 MHz
+   against 11 MHz at tt (signoff sim of dda_loop at slow_cold on commit 9d20ecc). The compensation has
+   not been revisited for this corner yet.
+
+DAC range at A2 code 7
+   At fast_hot with A2 code 7 the calibration needs 107 DAC units, and the DAC gave 44 fixed plus 63.5
+   switched: the search ended on code 63 and could not tell that from running out of range. dac6 now
+   has 56 fixed units, so that case lands on code 51, tt on 26 and slow_cold on 8, with the step at the
+   slow end still 1/64 of the current and dac_dnl unchanged at 0.327 LSB (signoff sim runs of the DAC
+   branch of this pass; cal at tt 1.24%, slow_cold 1.04%). It costs 0.34 uA of dumped current at tt.
+
+Ring-down measure at Q 4 (open)
+   With the range mended, the cal bench at fast_hot with A2 code 7 still gives no f0: Q there is 4.0,
+   and the fourth rising crossing of the ring-down stays under the measure's 5% hysteresis (0.66
+   against 0.78 mV), so bench/ringdown.py stops with "3 rising crossings, needs 4". Read by hand from
+   the same ring-down with the fourth crossing's hysteresis left out, f0 is 0.60% high; that is no
+   bench figure.
+
+Start-up settling, attempts of this pass (not merged)
+   A branch of the reset network held the follower bias lines on a fast copy and the midpoints on
+   ref until the late release, and widened the gate and o switches (M24, M26 to 2 um, M72 to 4 um).
+   The startup bench gave 32.3 us (tt), 40.9 us (slow_cold) and 33.5 us (fast_hot), and 32.7 to 35.0
+   us on four of five samples at fast_hot, against 50.6, 36.7 and 39.2 us before. The fifth sample
+   stopped at 3.32 us with "timestep too small", where the first Schmitt stage of three ddtas switches
+   in mid-ramp because the rst_hold pull-up can't follow the supply, so the branch was not merged.
+   The same work found the floor outside the ddta: dac6's reference line (about 16 pF of unit gates on
+   0.25 uA) keeps ISET1 and ISET2 near zero until about 15 us at tt and 25 us at slow_cold after the
+   ramp; with that line held at its settled value in a hand deck the new reset network settled in
+   13.4 us (tt), 19.7 us (slow_cold) and 20.6 us (fast_hot). Next: a fast start of the DAC reference
+   and a reset hold that follows the supply ramp.

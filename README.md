@@ -58,7 +58,8 @@ We made three changes to what the specification names, each for the reason given
 
 The MIGD pseudo-resistors are biased, not cut off. Each element is two 0.5/4 um PMOS halves whose
 sources and well sit on their midpoint, and both gates ride one NMOS gate-source voltage below that
-midpoint on a follower fed with about 1 nA from the cell's ib. The element is odd (equal current for equal
+midpoint on a follower fed with 1.3 to 3 nA over the corners from the cell's ib, through a diode and
+sinks of the same 0.15/20 um unit. The element is odd (equal current for equal
 and opposite voltage), and its strength follows a bias current instead of leakage. A cut-off 4/0.13 um
 PMOS carries 74 fA at 30 mV at slow_cold against 0.1 to 0.27 pA of gate tunnelling of the DDA pair, so it
 can't hold the gate at slow_cold, while at fast_hot the same device carries 2.8 nA (hand runs of one
@@ -77,27 +78,31 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 
 ## Results
 
-The figures below come from one `signoff run signoff/digshade.toml` of commit 8f68116 (2026-12-24,
-22 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. The `.ci/run` of
-commit 5d762ae on a clean clone (22 minutes in all, SIGNOFF OPEN) gave the same figures. Commit
-28c2f2e then slowed the ddta's reset stages, which the transient benches feel most; the cal and
-startup rows marked with that commit come from `signoff sim` runs of it. Unmet rows are listed with
-their reasons in `signoff/pending`. The new capacitors also shift the fixed-seed mismatch draws, so
-the mismatch rows of the filter and loop benches are quoted from the clean-clone CI run of 86da5db.
+The figures below come from one `signoff run signoff/digshade.toml` of commit 9d20ecc (2026-12-24,
+24 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. Unmet rows are
+listed with their reasons in `signoff/pending`.
+
+Every operating point of the filter, dda_loop, migd and ta_gm benches starts from nodesets that
+bench/seed_op.py finds beside the bench: it solves the same deck with a resistor across each MIGD half,
+from 1 MOhm up to 10 GOhm in decades, each step from the one before, and the bench then sources the
+unchanged deck with the last step's node voltages as nodesets. At slow_cold ngspice's own gmin and
+source stepping can't reach the filter's operating point, while Newton from there converges in a few
+steps (Design failures, "Operating point at slow_cold, fourth attempt"). Every bench still fails a run
+whose log shows ngspice's transient-op fallback.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| cal_typical | f0 within 3%, tt | 1.25% (code 38, f0 253.1 kHz) | met |
-| f0_calibrated | within 3%, every corner | 1.25% (tt, code 38), 1.04% (slow_cold, code 20), 0.47% (fast_hot, code 55) | met |
-| f0_calibrated_mismatch | within 3%, 5 samples at tt | 0.82, 0.50, 1.14, 0.94, 0.58% (signoff sim of the cal bench on commit 28c2f2e) | met |
+| cal_typical | f0 within 3%, tt | 1.23% (code 26) | met |
+| f0_calibrated | within 3%, every corner | 1.23% (tt, code 26), 1.02% (slow_cold, code 8), 0.47% (fast_hot, code 43) | met |
+| f0_calibrated_mismatch | within 3%, 5 samples at tt | 0.81, 1.42, 1.01, 0.83, 0.60% | met |
 | done_time | 300 us | 246 us at every corner | met |
-| supply_current | 60 uA, tt | 50.7 uA | met |
+| supply_current | 60 uA, tt | 51.0 uA | met |
 | dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.327 LSB | met |
-| q_calibrated | 4.25 to 5.75, every corner | 4.75 (tt), 4.47 (fast_hot), no Newton operating point at slow_cold | unmet |
-| input_noise | 250 uVrms, tt | 211.2 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
-| dda_phase_margin | 55 deg, every corner | 62.7 (tt), 67.2 deg (fast_hot), no Newton operating point at slow_cold | unmet |
-| startup | 20 us | 50.6 us (tt), 36.7 us (slow_cold), 39.2 us (fast_hot) (signoff sim of the startup bench on commit 28c2f2e) | unmet |
-| cal_0v85 (stretch) | within 3% at 0.85 V | 0.39% (tt), 0.20% (slow_cold), 0.98% (fast_hot) | met |
+| q_calibrated | 4.25 to 5.75, every corner | 4.73 (tt), 5.01 (slow_cold), 4.44 (fast_hot) | met on the schematic; the row asks for extracted MI-DDTAs |
+| input_noise | 250 uVrms, tt | 215.8 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
+| dda_phase_margin | 55 deg, every corner | 62.7 (tt), 53.5 (slow_cold, DDTA2), 67.2 deg (fast_hot) | unmet |
+| startup | 20 us | 45.5 us (tt), 43.7 us (slow_cold), 35.6 us (fast_hot) | unmet |
+| cal_0v85 (stretch) | within 3% at 0.85 V | 0.37% (tt), 1.69% (slow_cold), 0.96% (fast_hot) | met |
 | model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
 | fsm_bench, fsm_reset, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | not built |
 
@@ -105,36 +110,35 @@ The project's own rows from the same run:
 
 | row | limit | figure | state |
 |---|---|---|---|
-| ta_compression_hp, _bp, _lp, _bp1 | gm change 0.5% at each TA's swing | 0.089, 0.145, 0.041, 0.077% at fast_hot; no Newton operating point at tt and slow_cold | unmet |
-| filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 14.7 mV (fast_hot), no Newton operating point at slow_cold | unmet |
-| filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 8.6, 5.3, 10.7, 6.5, 8.3 mV (clean-clone CI run of 86da5db) | met |
-| migd_rectification | 1 mV | 0.36 mV (tt), 0.43 mV (fast_hot), no Newton operating point at slow_cold | unmet |
-| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 63.0, 63.7, 63.6, 62.4 deg; sample 4 gives no figure (clean-clone CI run of 86da5db) | unmet |
-| startup_mismatch | 20 us, 5 samples at fast_hot | 37.7 to 43.1 us (signoff sim on commit 28c2f2e) | unmet |
+| ta_compression_hp, _bp, _lp, _bp1 | gm change 0.5% at each TA's swing | 0.356, 0.184, 0.224, 0.051% at tt; 0.083, 0.142, 0.017, 0.036% at fast_hot; no operating point at slow_cold | unmet |
+| filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 4.3 mV (slow_cold), 14.4 mV (fast_hot) | met |
+| filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 8.2, 5.2, 10.8, 6.2, 7.7 mV | met |
+| migd_rectification | 1 mV | 0.49 mV (tt), 0.53 mV (slow_cold), 0.48 mV (fast_hot) | met |
+| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 63.0, 63.7, 63.6, 61.6, 62.4 deg | met |
+| startup_mismatch | 20 us, 5 samples at fast_hot | 34.3, 36.5, 41.0, 41.2, 38.3 us | unmet |
 | cmp_decisions | 0 wrong decisions | 0 at every corner | met |
 | cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
 
-The whole-circuit calibration now runs to its end at every corner. Away from typical the filter's own
-DC operating point is what fails: at slow_cold ngspice's gmin and source stepping can't find it, and at
-tt a few mismatch samples or trial codes need the transient fallback, which every bench refuses.
+The DAC has 56 fixed units, so the calibrated codes are 26 (tt), 8 (slow_cold) and 43 (fast_hot), and
+fast_hot with A2 code 7 lands on code 51 (Design failures, "DAC range at A2 code 7").
 
-Supply current by block at tt with the calibrated code 38, the clock parked and no tone (the
-supply_split bench at tt on commit 0c4d7c7, mean over 80 to 100 us):
+Supply current by block at tt with the calibrated code 25 and the half unit on, the clock parked and
+no tone (the supply_split bench at tt on commit 9d20ecc, mean over 80 to 100 us):
 
 | block | current |
 |---|---|
 | bias reference into ibias | 1.00 uA |
 | bias cell | 4.18 uA |
-| dac6 | 3.28 uA |
+| dac6 | 3.62 uA |
 | adac3, A1 at code 2 | 1.06 uA |
 | adac3, A2 at code 0 | 0.16 uA |
-| DDTA1 | 10.49 uA |
-| DDTA2 | 17.94 uA |
-| DDTA3 | 6.22 uA |
-| DDTA4 | 5.82 uA |
+| DDTA1 | 10.52 uA |
+| DDTA2 | 17.98 uA |
+| DDTA3 | 6.25 uA |
+| DDTA4 | 5.85 uA |
 | comparator, clock parked | 0.005 uA |
 | logic drivers | 0.001 uA |
-| total | 50.16 uA |
+| total | 50.63 uA |
 
 ## Using it
 
