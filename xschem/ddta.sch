@@ -278,10 +278,10 @@ C {sg13g2_pr/cap_cmim.sym} 2310 800 0 0 {name=C7 model=cap_cmim w=14u l=14u m=1 
 C {lab_pin.sym} 2310 770 0 1 {name=l61 lab=dda_g7}
 C {lab_pin.sym} 2310 830 0 1 {name=l62 lab=dda_x}
 T {0.3 pF, about 3 x the M7 gate} 2250 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2670 800 0 0 {name=C8 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2670 800 0 0 {name=C8 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2670 770 0 1 {name=l63 lab=dda_x}
 C {lab_pin.sym} 2670 830 0 1 {name=l64 lab=dda_cz}
-T {Cc 0.13 pF} 2610 860 0 0 0.2 0.2 {}
+T {Cc 0.19 pF, margin at slow_cold} 2610 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 1100 0 0 {name=R1 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 1070 0 1 {name=l65 lab=dda_cz}
 C {lab_pin.sym} 150 1130 0 1 {name=l66 lab=dda_rz1}
