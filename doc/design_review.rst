@@ -147,7 +147,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - major
      - dda_loop holds the four DDAs as wired, opens one loop at a time inside the cell with a replica of the fb branch on w, o on its real node, the comparator on bp, and each instance's ib and iset from the real bias, dac6 and adac3 cells at the trimmed code.
      - Bench dda_loop at every corner (row dda_phase_margin) and on five samples (row dda_phase_margin_mismatch).
-     - signoff run of commit 8f68116: 62.7 deg (tt, DDTA1), 67.2 deg (fast_hot), no Newton operating point at slow_cold; dda_phase_margin_mismatch 63.0, 61.6, 62.3 deg on three samples, two give no figure; in the clean-clone CI run of commit 86da5db, 62.4 to 63.7 deg on four samples, sample 4 without a figure. Signoff run of commit 9d20ecc: 62.7 (tt), 53.5 (slow_cold, DDTA2, unmet) and 67.2 deg (fast_hot); dda_phase_margin_mismatch 61.6 to 63.7 deg on all five samples, met.
+     - signoff run of commit 8f68116: 62.7 deg (tt, DDTA1), 67.2 deg (fast_hot), no Newton operating point at slow_cold; dda_phase_margin_mismatch 63.0, 61.6, 62.3 deg on three samples, two give no figure; in the clean-clone CI run of commit 86da5db, 62.4 to 63.7 deg on four samples, sample 4 without a figure. Signoff run of commit 9d20ecc: 62.7 (tt), 53.5 (slow_cold, DDTA2, unmet) and 67.2 deg (fast_hot); dda_phase_margin_mismatch 61.6 to 63.7 deg on all five samples, met. With C8 at 0.19 pF (signoff sim of commit e916fec): 72.4, 58.2 and 79.8 deg, and 72.0 to 76.0 deg on five samples, met.
    * - C5
      - The class-AB current hangs on a 0.36/1 um diode against 2/1 um output fingers: 17% of output current per sigma at 85 C.
      - major

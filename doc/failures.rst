@@ -377,7 +377,7 @@ ta_gm at slow_cold still has no operating point (open)
    next; adding the device-internal nodes to the nodesets changed nothing. The cause is not found.
    At tt the bench now converges (ta_compression rows met there).
 
-DDA phase margin at slow_cold (open)
+DDA phase margin at slow_cold (mended below)
    Its first figure is 53.5 deg on DDTA2, against 55, with its unity-gain frequency at 19.4 MHz
    against 11 MHz at tt (signoff sim of dda_loop at slow_cold on commit 9d20ecc). The compensation has
    not been revisited for this corner yet.
@@ -408,3 +408,10 @@ Start-up settling, attempts of this pass (not merged)
    ramp; with that line held at its settled value in a hand deck the new reset network settled in
    13.4 us (tt), 19.7 us (slow_cold) and 20.6 us (fast_hot). Next: a fast start of the DAC reference
    and a reset hold that follows the supply ramp.
+
+DDA phase margin at slow_cold, mended
+   With the Miller capacitor C8 at 12 x 12 um (0.19 pF) in place of 10 x 10 um, dda_loop gives 72.4
+   (tt), 58.2 (slow_cold, DDTA2) and 79.8 deg (fast_hot), and 72.0 to 76.0 deg on five samples at tt
+   (signoff sim runs of commit e916fec). The filter's Q rose with it, to 5.03 (tt), 5.32 (slow_cold)
+   and 4.75 (fast_hot), with noise unchanged (215.6 uVrms at tt); at fast_hot with A2 code 7 Q is now
+   4.18 against 4.00.

@@ -80,7 +80,10 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 
 The figures below come from one `signoff run signoff/digshade.toml` of commit 9d20ecc (2026-12-24,
 24 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. Unmet rows are
-listed with their reasons in `signoff/pending`.
+listed with their reasons in `signoff/pending`. The next commit, e916fec, enlarged the DDAs' Miller
+capacitor from 0.13 to 0.19 pF for the margin at slow_cold; the rows marked with it come from
+`signoff sim` runs of that commit, and the others were not rerun by hand on it (the clean-clone CI run
+checks every row).
 
 Every operating point of the filter, dda_loop, migd and ta_gm benches starts from nodesets that
 bench/seed_op.py finds beside the bench: it solves the same deck with a resistor across each MIGD half,
@@ -98,9 +101,9 @@ whose log shows ngspice's transient-op fallback.
 | done_time | 300 us | 246 us at every corner | met |
 | supply_current | 60 uA, tt | 51.0 uA | met |
 | dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.327 LSB | met |
-| q_calibrated | 4.25 to 5.75, every corner | 4.73 (tt), 5.01 (slow_cold), 4.44 (fast_hot) | met on the schematic; the row asks for extracted MI-DDTAs |
-| input_noise | 250 uVrms, tt | 215.8 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
-| dda_phase_margin | 55 deg, every corner | 62.7 (tt), 53.5 (slow_cold, DDTA2), 67.2 deg (fast_hot) | unmet |
+| q_calibrated | 4.25 to 5.75, every corner | 5.03 (tt), 5.32 (slow_cold), 4.75 (fast_hot) (commit e916fec) | met on the schematic; the row asks for extracted MI-DDTAs |
+| input_noise | 250 uVrms, tt | 215.6 uVrms (commit e916fec) | met on the schematic; the row asks for extracted MI-DDTAs |
+| dda_phase_margin | 55 deg, every corner | 72.4 (tt), 58.2 (slow_cold, DDTA2), 79.8 deg (fast_hot) (commit e916fec) | met on the schematic; the row asks for the extracted DDA |
 | startup | 20 us | 45.5 us (tt), 43.7 us (slow_cold), 35.6 us (fast_hot) | unmet |
 | cal_0v85 (stretch) | within 3% at 0.85 V | 0.37% (tt), 1.69% (slow_cold), 0.96% (fast_hot) | met |
 | model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
@@ -111,10 +114,10 @@ The project's own rows from the same run:
 | row | limit | figure | state |
 |---|---|---|---|
 | ta_compression_hp, _bp, _lp, _bp1 | gm change 0.5% at each TA's swing | 0.356, 0.184, 0.224, 0.051% at tt; 0.083, 0.142, 0.017, 0.036% at fast_hot; no operating point at slow_cold | unmet |
-| filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 4.3 mV (slow_cold), 14.4 mV (fast_hot) | met |
+| filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 4.3 mV (slow_cold), 14.4 mV (fast_hot) (the same on commit e916fec) | met |
 | filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 8.2, 5.2, 10.8, 6.2, 7.7 mV | met |
 | migd_rectification | 1 mV | 0.49 mV (tt), 0.53 mV (slow_cold), 0.48 mV (fast_hot) | met |
-| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 63.0, 63.7, 63.6, 61.6, 62.4 deg | met |
+| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 72.0 to 76.0 deg (commit e916fec) | met |
 | startup_mismatch | 20 us, 5 samples at fast_hot | 34.3, 36.5, 41.0, 41.2, 38.3 us | unmet |
 | cmp_decisions | 0 wrong decisions | 0 at every corner | met |
 | cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
