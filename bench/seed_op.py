@@ -22,12 +22,13 @@ import re
 import subprocess
 import sys
 
+from newton_op import FALLBACK
+
 DECK = "run.sp"
 SEEDED = "seeded.sp"
 # The midpoints of the MIGD elements, which hold the sources and wells of their halves.
 MIDPOINT = re.compile(r"^dda_m\d+$", re.I)
 SEED_OHMS = ("1e6", "1e7", "1e8", "1e9", "1e10")
-FALLBACK = "Transient op started"
 
 
 class SeedError(Exception):
@@ -109,12 +110,17 @@ def read_values(path):
     return values
 
 
-def seeded_deck(circuit, values):
-    """The deck's circuit with the seed solution as nodesets, and no control section."""
+def with_nodesets(circuit, values):
+    """The circuit lines with its own nodesets replaced by values, placed before .end."""
     lines = [line for line in circuit if not line.strip().lower().startswith(".nodeset")]
     end = max(i for i, line in enumerate(lines) if line.strip().lower() == ".end")
     nodesets = [f".nodeset v({name})={value:.9e}" for name, value in sorted(values.items())]
-    return "\n".join(lines[:end] + nodesets + lines[end:]) + "\n"
+    return lines[:end] + nodesets + lines[end:]
+
+
+def seeded_deck(circuit, values):
+    """The deck's circuit with the seed solution as nodesets, and no control section."""
+    return "\n".join(with_nodesets(circuit, values)) + "\n"
 
 
 def solve_seed(circuit, ohms, folder, start=None):
@@ -128,14 +134,11 @@ def solve_seed(circuit, ohms, folder, start=None):
     with open(os.path.join(folder, "seed_cells.spice"), "w") as handle:
         handle.write(add_seeds(text, ohms))
     body = [re.sub(r"^(\.include\s+)cells\.spice\s*$", r"\1seed_cells.spice", line, flags=re.I)
-            for line in circuit if not line.strip().lower().startswith(".nodeset")]
+            for line in circuit]
     if body == circuit:
         raise SeedError("the deck does not include cells.spice")
+    body = with_nodesets(body, start or {})
     end = max(i for i, line in enumerate(body) if line.strip().lower() == ".end")
-    if start:
-        body = body[:end] + [f".nodeset v({name})={value:.9e}" for name, value in sorted(start.items())
-                             if not name.startswith("seed")] + body[end:]
-        end = max(i for i, line in enumerate(body) if line.strip().lower() == ".end")
     control = [".control", "set num_threads=1", "op", f"print all > seed_{ohms}.txt", ".endc"]
     with open(os.path.join(folder, "seed.sp"), "w") as handle:
         handle.write("\n".join(body[:end] + control + body[end:]) + "\n")
