@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 PYTHON ?= python3
 BUILD := build
-CELLS := ddta dac6 adac3 bias cmp
+CELLS := ddta dac6 adac3 bias cmp rstseq
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 FSM_VVP := $(BUILD)/rtl/digshade_cal
@@ -27,12 +27,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
-# bias, dac6, adac3 and cmp are typed out from their design netlists in xschem/src
-GENERATED := bias dac6 adac3 cmp
-PORTS_bias := ibias=in,ib1=out,ib2=out,ib3=out,ib4=out,idac=out,ia1=out,ia2=out,vdd=io,vss=io
+# bias, dac6, adac3, cmp and rstseq are typed out from their design netlists in xschem/src
+GENERATED := bias dac6 adac3 cmp rstseq
+PORTS_bias := ibias=in,ib1=out,ib2=out,ib3=out,ib4=out,idac=out,ia1=out,ia2=out,irst=out,vdd=io,vss=io
 PORTS_dac6 := d0=in,d1=in,d2=in,d3=in,d4=in,d5=in,rnd=in,iref=in,iset1=out,iset2=out,vdd=io,vss=io
 PORTS_adac3 := c0=in,c1=in,c2=in,iref=in,iout=out,vdd=io,vss=io
 PORTS_cmp := clk=in,bp=in,q=out,vdd=io,vss=io
+PORTS_rstseq := rst=in,irst=in,rst_q=out,vdd=io,vss=io
 schematics:
 	$(foreach cell,$(GENERATED),$(PYTHON) xschem/gen_sch.py xschem/src/$(cell).cir xschem/$(cell).sch '$(PORTS_$(cell))' &&) true
 

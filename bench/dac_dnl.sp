@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 iref vdd ibias 1u
 
 * bias and dac under test
-xbias ibias ib1 ib2 ib3 ib4 idac ia1 ia2 vdd 0 bias
+xbias ibias ib1 ib2 ib3 ib4 idac ia1 ia2 irst vdd 0 bias
 xdac d0 d1 d2 d3 d4 d5 rnd idac iset1 iset2 vdd 0 dac6
 
 * ib loads, nmos diodes as at the ddta ib pins

@@ -40,6 +40,7 @@ vi_ddta2     vdd vdd_ddta2     0
 vi_ddta3     vdd vdd_ddta3     0
 vi_ddta4     vdd vdd_ddta4     0
 vi_cmp       vdd vdd_cmp       0
+vi_rstseq    vdd vdd_rstseq    0
 vi_logic     vdd vdd_logic     0
 
 ibref  vdd_reference ibias pwl(0 0 {t_ramp} 1u)
@@ -47,9 +48,10 @@ ibref  vdd_reference ibias pwl(0 0 {t_ramp} 1u)
 * The wiring of netlist/digshade.sp and netlist/shadow_bpf.sp with the supplies split. It must
 * keep the same instances and nets as those two files.
 
-* reset of the analog core, active high
+* reset of the analog core, active high, through the sequencer
 xrst_inv  rst    rst_n  vdd_logic 0 sg13g2_inv_1
-xrst_buf  rst_h  rst    vdd_logic 0 sg13g2_buf_1
+xrst_seq  rst    irst   rst_q vdd_rstseq 0 rstseq
+xrst_buf  rst_h  rst_q  vdd_logic 0 sg13g2_inv_1
 
 * DAC code drivers
 xdrv_d0   d0_b   d0     vdd_logic 0 sg13g2_buf_1
@@ -69,7 +71,7 @@ xdrv_a21  a2_1b  low    vdd_logic 0 sg13g2_buf_1
 xdrv_a22  a2_2b  low    vdd_logic 0 sg13g2_buf_1
 
 * bias and current DACs
-xbias     ibias ib1 ib2 ib3 ib4 idac ia1 ia2 vdd_bias 0 bias
+xbias     ibias ib1 ib2 ib3 ib4 idac ia1 ia2 irst vdd_bias 0 bias
 xdac      d0_b d1_b d2_b d3_b d4_b d5_b rnd_b idac iset1 iset2 vdd_dac 0 dac6
 xadac_a1  a1_0b a1_1b a1_2b ia1 iset3 vdd_adac_a1 0 adac3
 xadac_a2  a2_0b a2_1b a2_2b ia2 iset4 vdd_adac_a2 0 adac3
@@ -94,13 +96,13 @@ chp    hp  0  0.5p
 
 .options method=gear
 .save i(vsup) i(vi_reference) i(vi_bias) i(vi_dac) i(vi_adac_a1) i(vi_adac_a2) i(vi_ddta1)
-+ i(vi_ddta2) i(vi_ddta3) i(vi_ddta4) i(vi_cmp) i(vi_logic)
++ i(vi_ddta2) i(vi_ddta3) i(vi_ddta4) i(vi_cmp) i(vi_rstseq) i(vi_logic)
 
 .control
 tran 10n 100u 0 20n
 
 * the last 20 us, well after the reset release; each ammeter reads the current into its block
-foreach block reference bias dac adac_a1 adac_a2 ddta1 ddta2 ddta3 ddta4 cmp logic
+foreach block reference bias dac adac_a1 adac_a2 ddta1 ddta2 ddta3 ddta4 cmp rstseq logic
   meas tran block_mean avg i(vi_$block) from=80u to=100u
   let idd = 1e6 * block_mean
   echo "idd_{$block}_ua = $&idd"

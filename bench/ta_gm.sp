@@ -41,7 +41,7 @@ va2_1  a2_1   0  {vdd * (floor(a2_code / 2) - 2 * floor(a2_code / 4))}
 va2_2  a2_2   0  {vdd * floor(a2_code / 4)}
 
 * bias and current DACs as in the IP
-xbias     ibias ib1 ib2 ib3 ib4 idac ia1 ia2 vdd 0 bias
+xbias     ibias ib1 ib2 ib3 ib4 idac ia1 ia2 irst vdd 0 bias
 xdac      d0 d1 d2 d3 d4 d5 rnd idac iset1 iset2 vdd 0 dac6
 xadac_a1  a1_0 a1_1 a1_2 ia1 iset3 vdd 0 adac3
 xadac_a2  a2_0 a2_1 a2_2 ia2 iset4 vdd 0 adac3

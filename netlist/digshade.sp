@@ -3,9 +3,11 @@
 .subckt digshade vin vcm ibias clk rst_n a1_0 a1_1 a1_2 a2_0 a2_1 a2_2
 + d0 d1 d2 d3 d4 d5 rnd bp lp hp q vdd vss
 
-* reset of the analog core, active high
+* reset of the analog core, active high, released about 1 us after rst_n so that every DDA has
+* settled in reset before its gates are captured, and at the same moment in all four
 xrst_inv  rst    rst_n  vdd vss sg13g2_inv_1
-xrst_buf  rst_h  rst    vdd vss sg13g2_buf_1
+xrst_seq  rst    irst   rst_q vdd vss rstseq
+xrst_buf  rst_h  rst_q  vdd vss sg13g2_inv_1
 
 * DAC code drivers
 xdrv_d0   d0_b   d0     vdd vss sg13g2_buf_1
@@ -25,7 +27,7 @@ xdrv_a21  a2_1b  a2_1   vdd vss sg13g2_buf_1
 xdrv_a22  a2_2b  a2_2   vdd vss sg13g2_buf_1
 
 * bias and current DACs
-xbias     ibias ib1 ib2 ib3 ib4 idac ia1 ia2 vdd vss bias
+xbias     ibias ib1 ib2 ib3 ib4 idac ia1 ia2 irst vdd vss bias
 xdac      d0_b d1_b d2_b d3_b d4_b d5_b rnd_b idac iset1 iset2 vdd vss dac6
 xadac_a1  a1_0b a1_1b a1_2b ia1 iset3 vdd vss adac3
 xadac_a2  a2_0b a2_1b a2_2b ia2 iset4 vdd vss adac3

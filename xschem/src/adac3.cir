@@ -1,6 +1,7 @@
 .subckt adac3 c0 c1 c2 iref iout vdd vss
 * reference diode
 XMREF iref iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=8 $ 8 sub-units, one iref unit
+XCS iref vss cap_cmim w=40u l=40u m=1 $ 2.4 pF, holds the line low in the supply ramp so it starts from below
 CW1 iref vss 5f $ wire load estimate
 * switch drivers
 XMI0N c0b c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ min L, lowest off current

@@ -1,6 +1,7 @@
 .subckt dac6 d0 d1 d2 d3 d4 d5 rnd iref iset1 iset2 vdd vss
 * reference diode
-XMREF iref iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=27 $ 27 units, takes idac 0.25 uA
+XMREF iref iref vdd vdd sg13_lv_pmos w=2u l=10u ng=1 m=108 $ 108 units on idac 1 uA, same density, line settles 4x faster
+XCS iref vss cap_cmim w=50u l=50u m=2 $ 7.5 pF, holds the line low in the supply ramp so it starts from below
 CW1 iref vss 20f $ wire load estimate
 * switch drivers
 XMId0 d0b d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ min L, lowest off current
