@@ -415,3 +415,102 @@ DDA phase margin at slow_cold, mended
    (signoff sim runs of commit e916fec). The filter's Q rose with it, to 5.03 (tt), 5.32 (slow_cold)
    and 4.75 (fast_hot), with noise unchanged (215.6 uVrms at tt); at fast_hot with A2 code 7 Q is now
    4.18 against 4.00.
+
+Start-up pass
+-------------
+
+The figures in this section come from hand copies of the startup bench's deck as `signoff sim`
+writes it, with the cell netlists edited, unless a note names a `signoff sim` run of the committed
+cells. Each ran both DAC codes of the bench (32 and 0) to 60 us.
+
+PMOS bias lines followed the supply ramp
+   The gate lines of dac6, adac3 and the bias cell's PMOS sources charge towards vdd through their own
+   gate capacitance during the ramp and then slew down on their reference current. dac6's line (about
+   16 pF on 0.25 uA) was still 0.17 V above its value 10 us after the ramp, so ISET1 and ISET2 came 15
+   to 25 us late. The bias cell's PMOS reference and idac now run at 1 uA (eight units each) into a
+   dac6 diode of 108 units, dac6 and adac3 have 7.5 and 2.4 pF from the line to vss so that the line
+   starts low and its diode pulls it up. ISET1's diode is then within 3 mV of its value 3 us after the
+   ramp at tt.
+
+Reset was not asserted in the first 4 us of the ramp
+   rst_hold is pulled up by two 0.15/20 um devices with its 50 fF to vss. They could not follow the
+   ramp, the Schmitt stage saw a low input until vdd passed 0.8 V, and the DDAs ran open-loop until
+   then (w3 at 0.76 V at 4 us, tt). The slew capacitors of the three nodes that are high in reset
+   (rst_hold, rst_gate, rst_late) now go to vdd.
+
+Integrators released one after another
+   Each ddta released its o node from its own ramp, charged by a copy of its ib, and the four ib are
+   1.0, 1.75, 0.5 and 0.625 uA. DDTA2 let lp1 go about 0.7 us before DDTA1 let bp1 go, and in that time
+   TA2 integrated bp's offset onto C2, 16 mV at tt, which then rang down with 2Q/w0. The o switch now
+   opens with the MIGD gates, on the common reset edge.
+
+The DDAs were not ready at the end of the ramp at slow_cold
+   At slow_cold the bias currents exist only once vdd passes about 0.75 V, and DDTA3 was still
+   recovering from its open-loop state 1 us after the ramp (w3 0.35 V at 6 us). Gates captured then held
+   a wrong state for milliseconds (w3 at 0.39 V against 0.45 V at 60 us in one run). A new leaf cell, rstseq, delays the reset of the
+   analog core after rst_n by a long PMOS charging 0.6 pF up to the threshold of an NMOS: about 1.3 us at
+   tt, 2.1 us at slow_cold and 0.9 us at fast_hot (the cell alone with an ideal 125 nA reference, after
+   the change below), and the same edge reaches all four ddtas. The FSM still starts on rst_n. Delays of 1.0 us at slow_cold
+   gave 26.7 us, 1.5 us and more gave 20.3 us with the other changes of this pass.
+
+Reset stored the DDA offset once
+   With g1 tied to ref and g2 to fb the DDA holds its offset once, while the settled circuit holds it
+   three times (design review C9). At fast_hot, where the MIGD elements are fastest, that drift shows
+   inside the 60 us run: lp moved 5 mV between 15 and 60 us and set 24 us. Each MIGD gate now sits on its
+   three inputs through equal transmission gates while reset holds, the state the elements reach, and
+   the same run is flat from 25 us on.
+
+Mid-rail switches are weak at slow_cold
+   A 1 um NMOS at 0.45 V with its gate at 0.9 V carries 3 nA at 10 mV (3.3 MOhm), and 1.6 MOhm with a
+   1 um PMOS beside it (ss, -20 C, hand run of one device). The 0.3 um switches let the midpoints
+   follow the element bias down by 60 mV during reset. The gate transmission gates are 1 um, the
+   midpoint switches 2 um and the o switch 8 um.
+
+Fast element followers rectify
+   Ten times the follower current (ten 0.15/20 um units on 20 nA) gave 14.4 us (tt), 12.5 us
+   (slow_cold) and 18.2 us (fast_hot) at start-up (signoff sim runs), but 3.5 mV of MIGD gate shift in
+   the migd bench at tt against 1 mV; one 0.15/2 um follower on 20 nA gave 2.0 mV, three and five
+   units 1.75 and 2.46 mV, against 0.58 mV with the follower as it was. Above a few nA the follower
+   rather than C33 moves the element gates at 250 kHz, and its exponential response modulates the
+   element at the signal frequency. The follower stays on its few nA. Its sink line is now short units
+   (a 40-unit 0.15/2 um diode fed by ten PMOS units) so that it settles in about 1 us, and a copy of the
+   follower (50 units on ref) sets the six follower nodes while reset holds. That gives 11.6 us (tt),
+   18.1 us (slow_cold) and 15.6 us (fast_hot), and 0.64 mV in the migd bench at tt (signoff sim runs,
+   before the rstseq change below).
+
+The copy of the follower leaves each node a few mV off (open)
+   On five samples at fast_hot the same cells gave 23.5, 30.2, 15.5, 21.8 and 43.4 us (signoff sim run).
+   The slow parts are drifts of lp or w3 over 20 to 40 us: each follower node sits on the copy's
+   voltage at release and then moves by its own mismatch (about 5 mV sigma, mostly the 0.15/2 um sink),
+   which C33 carries onto its midpoint, and the midpoint relaxes through the elements. The design
+   review of this pass (RC1) proposes to free the follower nodes a few us before the gates and
+   midpoints; that needs a second reset phase common to the four ddtas, which the ddta's ports do not
+   carry yet.
+
+Timestep too small at the reset edges
+   A late ramp at half the current (M41 1/8 um) stopped the slow_cold run at 11.79 us, where DDTA3's
+   late Schmitt switches; `set ngdebug` named only ibias, the first unknown. M41 is back at 1/4 um. The
+   fast_hot run then stopped at 5.76 us, at the capture edge, and ran through once the NMOS that
+   drives rst_gate was made 2 um long, so that rst_gate falls over tens of ns (signoff sim runs).
+
+Start-up attempts not kept
+   A capacitor from the DDA's PMOS load line to vss (0.6 pF) latched DDTA3's output at 0 V at tt, as
+   the loads outran the tail during the ramp, and 0.15 pF stopped runs with "timestep too small". A
+   second XM10 switched in during reset broke every corner. Doubling every TA tail for 8 us after
+   release left nodes unsettled at 55 us at slow_cold and fast_hot. Shunting each element half with a transmission gate, in
+   place of the midpoint switches, gave 44 us at slow_cold. A power-on timer in place of the reset
+   delay released the gates at the end of the ramp at fast_hot (33 us). Releasing the class-AB gate
+   with the MIGD gates stopped the slow_cold run.
+
+The reset delay's threshold device leaked at fast_hot
+   The design review of this pass (RC2) showed that rstseq's 0.3/2 um threshold NMOS leaks a few nA at
+   fast_hot, as much as its 3.75 nA load, so a low-threshold die could release the core during reset.
+   With the cell alone at fast_hot, det sat 36 mV below vdd with reset held. The load is now four units
+   (15 nA) and the NMOS 4 um long, and det sits 6 mV below vdd. An 18 um capacitor then gave 1.7 us at
+   slow_cold, too short for DDTA3 there (35.8 us, signoff sim run), and it is back at 20 um.
+
+Timestep too small at the capture edge on mismatch samples
+   With the changes above, two of five samples at fast_hot stopped at 5.81 us, at the capture edge
+   (signoff sim run). The two Schmitt stages of the ddta's reset network switched with 0.13 um devices
+   in a few ns. With L = 1 um their edges span several steps, and the same five samples, the three
+   corners and both DAC codes ran to their end (hand copies).
