@@ -179,6 +179,11 @@ def set_sources(circuit, settings):
 
 
 def main(settings=(), folder="."):
+    # A seeded.sp left by an earlier call (another DAC code) must not stand in for this one.
+    try:
+        os.remove(os.path.join(folder, SEEDED))
+    except FileNotFoundError:
+        pass
     try:
         with open(os.path.join(folder, DECK)) as handle:
             circuit, _ = split_deck(handle.read())

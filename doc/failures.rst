@@ -505,9 +505,20 @@ Start-up attempts not kept
 The reset delay's threshold device leaked at fast_hot
    The design review of this pass (RC2) showed that rstseq's 0.3/2 um threshold NMOS leaks a few nA at
    fast_hot, as much as its 3.75 nA load, so a low-threshold die could release the core during reset.
-   With the cell alone at fast_hot, det sat 36 mV below vdd with reset held. The load is now four units
-   (15 nA) and the NMOS 4 um long, and det sits 6 mV below vdd. An 18 um capacitor then gave 1.7 us at
-   slow_cold, too short for DDTA3 there (35.8 us, signoff sim run), and it is back at 20 um.
+   With the cell alone at fast_hot, det sat 36 mV below vdd with reset held. Four load units (15 nA)
+   and a 4 um long NMOS kept det 6 mV below vdd, but an 18 um capacitor then gave 1.7 us at slow_cold,
+   too short for DDTA3 there (35.8 us, signoff sim run), and with 20 um the filter bench's first
+   continuation step found no operating point at slow_cold in the clean-clone CI run of commit 671079b.
+   That first step starts from nothing and is sensitive to any change: of four load and length pairs
+   tried on a copy of that deck, two converged at every step. The cell now has two load units (7.5 nA)
+   and the 4 um NMOS, det sits 13 mV below vdd with reset held at fast_hot, so the leakage is about a
+   third of the load, and the filter bench at slow_cold and the startup bench at the three corners run
+   through (signoff sim runs).
+
+A failed continuation step reused an earlier seed
+   bench/seed_op.py left seeded.sp in the run folder when a later call, at another DAC code, found no
+   operating point, so the bench sourced the earlier code's nodesets instead of failing. It now removes
+   seeded.sp first, with a test.
 
 Timestep too small at the capture edge on mismatch samples
    With the changes above, two of five samples at fast_hot stopped at 5.81 us, at the capture edge

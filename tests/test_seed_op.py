@@ -97,3 +97,10 @@ def test_seeded_deck_replaces_the_nodesets_before_end():
     assert lines[-3:-1] == [".nodeset v(a)=5.000000000e-01", ".nodeset v(b)=2.500000000e-01"]
     assert ".nodeset v(a)=0.1" not in lines
     assert not any(line.startswith(".control") for line in lines)
+
+
+def test_a_failed_call_leaves_no_seeded_deck_from_an_earlier_one(tmp_path):
+    (tmp_path / "seeded.sp").write_text("earlier code\n")
+    (tmp_path / "run.sp").write_text("title\nr1 a 0 1k\n")
+    assert seed_op.main((), str(tmp_path)) == 1
+    assert not (tmp_path / "seeded.sp").exists()

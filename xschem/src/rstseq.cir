@@ -8,7 +8,7 @@ XMSW ramp rst vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 $ empties XCR while rst 
 XMPC ramp vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=1 $ long pmos, weak at slow_cold so the ramp is slowest there
 XCR ramp vss cap_cmim w=20u l=20u m=1 $ 0.6 pF, about 1.3 us at tt
 * threshold at an nmos VT, lower at fast_hot
-XMPL det pbs vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=4 $ 15 nA load, about five times the leakage of XMNT at fast_hot
+XMPL det pbs vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 m=2 $ 7.5 nA load, about three times the leakage on det at fast_hot
 XMNT det ramp vss vss sg13_lv_nmos w=0.3u l=4u ng=1 m=1 $ trips near its VT, L 4u for low leakage and a slow det
 XCD det vdd cap_cmim w=5.8u l=5.8u m=1 $ 50 fF to vdd, det follows the supply ramp
 * Schmitt, slew bounded
