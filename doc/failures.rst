@@ -508,7 +508,7 @@ The reset delay's threshold device leaked at fast_hot
    With the cell alone at fast_hot, det sat 36 mV below vdd with reset held. Four load units (15 nA)
    and a 4 um long NMOS kept det 6 mV below vdd, but an 18 um capacitor then gave 1.7 us at slow_cold,
    too short for DDTA3 there (35.8 us, signoff sim run), and with 20 um the filter bench's first
-   continuation step found no operating point at slow_cold in the clean-clone CI run of commit 671079b.
+   continuation step found no operating point at slow_cold in the clean-clone CI run of commit f690213.
    That first step starts from nothing and is sensitive to any change: of four load and length pairs
    tried on a copy of that deck, two converged at every step. The cell now has two load units (7.5 nA)
    and the 4 um NMOS, det sits 13 mV below vdd with reset held at fast_hot, so the leakage is about a
