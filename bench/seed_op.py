@@ -9,12 +9,12 @@ stepping methods stall on a branch where the DDA outputs sit at a rail.
 This script solves the deck's circuit in its own ngspice processes with a resistor across each
 MIGD half, 1 MOhm first and then ten times more at each step up to 10 GOhm, each step starting
 from the solution of the one before. It then writes seeded.sp: the deck's circuit as it stands,
-no resistor added, with every node voltage of the last step as a nodeset. Arguments NAME=VALUE
+no resistor added, with every node voltage of the last step that converged as a nodeset. Arguments NAME=VALUE
 first set sources and passives of the deck, as the bench's `alter` would, because an operating
 point at a new DAC code or with another loop opened needs its own start. The bench sources
 seeded.sp, so each of its operating points is a Newton solution of the unchanged circuit, which
-bench/newton_op.py still checks. A step that finds no Newton point leaves no seeded.sp, and the
-bench's `source` fails.
+bench/newton_op.py still checks. If the first step finds no Newton point there is no seeded.sp, and
+the bench's `source` fails.
 """
 
 import os
@@ -189,14 +189,23 @@ def main(settings=(), folder="."):
             circuit, _ = split_deck(handle.read())
         circuit = set_sources(circuit, settings)
         values = None
+        reached = []
         for ohms in SEED_OHMS:
-            values = solve_seed(circuit, ohms, folder, values)
-            if values is None:
-                raise SeedError(f"the step with {ohms} Ohm on the weak ddta nodes found no operating "
-                                f"point by Newton (seed_{ohms}.log)")
+            found = solve_seed(circuit, ohms, folder, values)
+            if found is None:
+                if values is None:
+                    raise SeedError(f"the step with {ohms} Ohm on the weak ddta nodes found no "
+                                    f"operating point by Newton (seed_{ohms}.log)")
+                # The seeds are only a start for Newton on the unchanged circuit, which
+                # bench/newton_op.py checks, so the last step that converged serves.
+                print(f"seed: the step with {ohms} Ohm found no operating point by Newton "
+                      f"(seed_{ohms}.log); the {reached[-1]} Ohm step gives the nodesets")
+                break
+            values = found
+            reached.append(ohms)
         with open(os.path.join(folder, SEEDED), "w") as handle:
             handle.write(seeded_deck(circuit, values))
-        print(f"seed: operating points with {', '.join(SEED_OHMS)} Ohm on the weak ddta nodes, "
+        print(f"seed: operating points with {', '.join(reached)} Ohm on the weak ddta nodes, "
               f"{len(values)} nodesets in {SEEDED}")
         return 0
     except SeedError as error:

@@ -104,3 +104,24 @@ def test_a_failed_call_leaves_no_seeded_deck_from_an_earlier_one(tmp_path):
     (tmp_path / "run.sp").write_text("title\nr1 a 0 1k\n")
     assert seed_op.main((), str(tmp_path)) == 1
     assert not (tmp_path / "seeded.sp").exists()
+
+
+def _deck(folder):
+    (folder / "run.sp").write_text("title\nr1 a 0 1k\n.end\n")
+
+
+def test_a_later_failed_step_leaves_the_last_converged_seed(tmp_path, monkeypatch):
+    _deck(tmp_path)
+    answers = {"1e6": {"a": 0.1}, "1e7": {"a": 0.2}, "1e8": {"a": 0.3}, "1e9": None, "1e10": {"a": 9.0}}
+    monkeypatch.setattr(seed_op, "solve_seed", lambda circuit, ohms, folder, start: answers[ohms])
+    assert seed_op.main((), str(tmp_path)) == 0
+    text = (tmp_path / "seeded.sp").read_text()
+    assert ".nodeset v(a)=3.000000000e-01" in text
+    assert "9.000000000e+00" not in text
+
+
+def test_a_failed_first_step_leaves_no_seed(tmp_path, monkeypatch):
+    _deck(tmp_path)
+    monkeypatch.setattr(seed_op, "solve_seed", lambda circuit, ohms, folder, start: None)
+    assert seed_op.main((), str(tmp_path)) == 1
+    assert not (tmp_path / "seeded.sp").exists()
