@@ -177,7 +177,7 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - major
      - settle_us is taken against each node's own value at the end of a 60 us run; filter_dc_offset bounds the end state.
      - Bench startup at every corner; row startup_mismatch on five samples at fast_hot.
-     - signoff run of commit 8f68116: startup 50.8 us at tt and 42.8 us at fast_hot against 20 (slowest node lp1, the same with the clock stopped); startup_mismatch 41.9 to 44.0 us, one sample stopped. Signoff run of commit 9d20ecc: 45.5 (tt), 43.7 (slow_cold), 35.6 us (fast_hot), startup_mismatch 34.3 to 41.2 us; dac6's reference line sets the floor (Design failures, "Start-up settling, attempts of this pass").
+     - signoff run of commit 8f68116: startup 50.8 us at tt and 42.8 us at fast_hot against 20 (slowest node lp1, the same with the clock stopped); startup_mismatch 41.9 to 44.0 us, one sample stopped. Signoff run of commit 9d20ecc: 45.5 (tt), 43.7 (slow_cold), 35.6 us (fast_hot), startup_mismatch 34.3 to 41.2 us; dac6's reference line sets the floor (Design failures, "Start-up settling, attempts of this pass"). With the reset change below, clean-clone CI run of commit a898f7c: 11.6 (tt), 18.0 (slow_cold), 18.4 us (fast_hot), met; startup_mismatch 18.1 to 43.4 us, unmet (RC1).
    * - R3-1
      - With bp = -2 bp1, TA2 sees 44 to 52 mV at the 40 mVpp tone and f0 lands 3.6 to 4.8% off in total.
      - blocker
@@ -195,13 +195,63 @@ revision of the plan was read once more by hand calculation (R3-1 to R3-4). Figu
      - major
      - MIGD gates released on rst, o nodes and class-AB gates 1 to 2 us later from a bias current into a capacitor; the DAC holds the MSB trial through reset (rtl/digshade_cal.sv).
      - Bench startup at every corner, row startup_mismatch on five samples at fast_hot.
-     - signoff run of commit 8f68116: see C9. The slow settling is the filter's own (lp1), not the release.
+     - signoff run of commit 8f68116: see C9. The slow settling is the filter's own (lp1), not the release. The release is now one delayed edge common to the four cells (Review of the reset change); see C9.
    * - R3-4
      - At A2 codes 1 to 4, TA4 built like TA3 compresses about 11% at the old tone and the calibrated f0 lands 0.3 to 1.4% low.
      - major
      - TA4 degenerated like TA1 (one TA design for all four); the FSM keeps A1 at its default during calibration.
      - Cal at fast_hot with A2 code 7 and at slow_cold with A1 code 7 (make crossings, outside CI).
      - make crossings on commit 0c4d7c7: A1 code 7 at slow_cold ended on code 20, 0.020% off; A2 code 7 at fast_hot ran into code 63 and the ring-down gave no f0 (listed under review_runs). With 56 fixed DAC units (signoff sim on the DAC branch of this pass) A2 code 7 at fast_hot lands on code 51, but at its Q of 4.0 the ring-down measure finds three crossings and gives no f0; still listed under review_runs.
+
+Review of the reset change
+--------------------------
+
+The start-up work changed the plan's reset: a delayed reset common to the four cells (rstseq, with a
+new bias output irst), MIGD gates joined to their inputs while reset holds, midpoint and follower-node
+switches, faster bias lines and an 8 um o switch (Design failures, "Start-up pass"). A written summary
+of the change, with the figures it had then, was read with the specification by one reviewer who had no
+part in it, working by hand calculation only. Five faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 16 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - RC1
+     - The shared copy sets each follower node only to the copy's voltage; each node then moves by its own mismatch (about 5.5 mV sigma, mostly the 0.15/2 um sink), its bootstrap capacitor carries that onto the midpoint, and the midpoint relaxes over ms. Four of five samples at fast_hot missed 20 us.
+     - blocker
+     - Proposed: free the follower nodes first and hold the gates and midpoints a few us longer. That needs a second reset phase common to the four ddtas, which the ddta's ports do not carry; not done in this pass.
+     - Row startup_mismatch (five samples at fast_hot).
+     - clean-clone CI run of commit a898f7c: 23.4, 30.2, 18.1, 22.1 and 43.4 us, unmet and pending; the slow parts are drifts of lp or w3.
+   * - RC2
+     - rstseq's 0.3/2 um threshold NMOS leaks a few nA at fast_hot, about its 3.75 nA load, so a low-threshold die could release the core while rst_n is still low.
+     - major
+     - Load of two units (7.5 nA), threshold NMOS 4 um long (four units stopped the filter bench's first operating point at slow_cold; Design failures).
+     - rstseq alone at fast_hot with reset held for 25 us (hand deck); row startup at fast_hot.
+     - det 13 mV below vdd with reset held at fast_hot (36 mV before), the leakage about a third of the load; startup 11.6 us (tt), 18.0 us (slow_cold), 18.4 us (fast_hot) in the clean-clone CI run of commit a898f7c, so no early release at the corners.
+   * - RC3
+     - The 0.15/2 um sink diode of the element bias is not saturated at fast_hot (VGS about 28 mV at 2 nA), so the followers carry 1.6 to 1.7 times their current, and the rectification, checked only at tt, rises towards the 1 mV row there.
+     - minor
+     - None yet; the row is checked at every corner.
+     - Row migd_rectification at every corner.
+     - signoff sim runs of the committed cells: 0.80 mV (fast_hot), 0.70 mV (slow_cold), against 0.48 and 0.53 mV before the change; the same in the clean-clone CI run of commit a898f7c (0.64, 0.70, 0.80 mV).
+   * - RC4
+     - The class-AB gates are still freed one ramp after the common edge, timed by each cell's own ib, so the four cells free them at different times (DDTA2 first, DDTA3 last).
+     - minor
+     - None: the class-AB gate holds no integrator node, and releasing it with the MIGD gates stopped the slow_cold run (Design failures).
+     - Row startup at every corner, both DAC codes.
+     - clean-clone CI run of commit a898f7c: startup met at every corner (18.4 us at most, both codes).
+   * - RC5
+     - The FSM starts on rst_n, so its first decision at 40 us can fall before a slow sample has settled (43 us on one start-up sample).
+     - minor
+     - None in this pass: each decision is the majority of the last three samples of a bit, taken at 32 to 40 us, and the start-up row bounds the settling at the physical reset code. A guard after the sequenced reset would cost 20 us of the 300 us DONE row.
+     - Rows f0_calibrated and f0_calibrated_mismatch.
+     - clean-clone CI run of commit a898f7c: f0_calibrated 1.10, 0.79, 1.34% and f0_calibrated_mismatch 0.13 to 1.36%, all on the same code as the filter bench's trim or one above.
 
 Crossings of the specification's ranges
 ---------------------------------------

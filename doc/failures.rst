@@ -525,3 +525,19 @@ Timestep too small at the capture edge on mismatch samples
    (signoff sim run). The two Schmitt stages of the ddta's reset network switched with 0.13 um devices
    in a few ns. With L = 1 um their edges span several steps, and the same five samples, the three
    corners and both DAC codes ran to their end (hand copies).
+
+DC offset margin on mismatch samples
+   filter_dc_offset_mismatch rose from 5.2 to 10.8 mV (signoff run of commit 9d20ecc) to 8.0 to 19.2
+   mV on the same five seeds (clean-clone CI run of commit a898f7c), against 20. The new devices
+   change which draw each device gets, so the two sets of samples are not the same dies. On a copy of
+   sample 3's deck, 0.15/20 um element sinks in place of the 0.15/2 um units gave 14.7 mV, so the short
+   sinks, whose current spreads by about 20% per unit, cost part of it; they stay short because the
+   sink line must settle within about 1 us after the ramp. The row is met with little margin.
+
+A continuation step at 10 GOhm found no operating point
+   On one dda_loop mismatch sample at tt the last continuation step (10 GOhm across each half) fell
+   back to a transient operating point at one trial code, and with the stale seed gone the bench
+   failed (clean-clone CI run of commit a898f7c). The nodesets are only Newton's start, and the
+   bench's own operating point is still checked for the fallback, so bench/seed_op.py now keeps the
+   last step that converged. All five samples then give 71.4 to 74.3 deg (signoff sim of commit
+   58bf1ef).

@@ -47,10 +47,15 @@ edge and compares the live bp with that held value at the next rising edge. The 
 bp's DC is vcm less TA2's input offset (1 to 2 mV sigma), which against mid-rail alone would cost about
 2.5% of f0 at a tone the TAs can take linearly.
 
-While rst_n is low, switches in each MI-DDTA tie the class-AB gates to their bias, the MIGD gates to their
-return and the integrator nodes to vcm, so that the filter starts at its operating point instead of
-waiting for pseudo-resistors with time constants of milliseconds. The MIGD gates are freed on rst, and
-the o nodes and class-AB gates 1 to 2 us later, timed by a bias current into a capacitor.
+While reset holds, switches in each MI-DDTA join every MIGD gate to its three inputs, tie the element
+midpoints and the integrator nodes to vcm, set the element-bias nodes from a copy of their follower and
+tie the class-AB gate to its bias, so that the filter starts at its operating point instead of waiting
+for pseudo-resistors with time constants of milliseconds. A gate joined to its inputs sits where the
+elements would hold it, at their mean, so the DDA holds its offset as the settled circuit does. The
+reset of the analog core follows rst_n through rstseq, which delays its release by about 1.3 us (tt),
+2.1 us (slow_cold) and 0.9 us (fast_hot) (the cell alone in a hand deck, fed an ideal 125 nA), the time
+that the DDAs need at the end of the supply ramp to settle in reset, and frees all four cells at the same instant: the gates, midpoints, bias nodes and o
+nodes together, the class-AB gates one short ramp later. The FSM starts on rst_n itself.
 
 ## Where we depart from the specification
 
@@ -78,34 +83,34 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 
 ## Results
 
-The figures below come from one `signoff run signoff/digshade.toml` of commit 9d20ecc (2026-12-24,
-24 minutes on 8 cores), on schematics: no block is drawn yet, so nothing is extracted. Unmet rows are
-listed with their reasons in `signoff/pending`. The next commit, e916fec, enlarged the DDAs' Miller
-capacitor from 0.13 to 0.19 pF for the margin at slow_cold; the rows marked with it come from
-`signoff sim` runs of that commit, and the others were not rerun by hand on it (the clean-clone CI run
-checks every row).
+The figures below come from one clean-clone CI run (`.ci/run`) of commit a898f7c (2026-12-25, 21.5
+minutes on 8 cores, SIGNOFF FAIL only because one dda_loop mismatch sample lost its continuation seed),
+on schematics: no block is drawn yet, so nothing is extracted. The next commit, 58bf1ef, lets the
+continuation keep its last converged step; dda_phase_margin_mismatch comes from a `signoff sim` run of
+that commit, and the final clean-clone CI run checks every row again. Unmet rows are listed with their
+reasons in `signoff/pending`.
 
 Every operating point of the filter, dda_loop, migd and ta_gm benches starts from nodesets that
 bench/seed_op.py finds beside the bench: it solves the same deck with a resistor across each MIGD half,
 from 1 MOhm up to 10 GOhm in decades, each step from the one before, and the bench then sources the
-unchanged deck with the last step's node voltages as nodesets. At slow_cold ngspice's own gmin and
-source stepping can't reach the filter's operating point, while Newton from there converges in a few
-steps (Design failures, "Operating point at slow_cold, fourth attempt"). Every bench still fails a run
-whose log shows ngspice's transient-op fallback.
+unchanged deck with the node voltages of the last step that converged as nodesets. At slow_cold
+ngspice's own gmin and source stepping can't reach the filter's operating point, while Newton from
+there converges in a few steps (Design failures, "Operating point at slow_cold, fourth attempt").
+Every bench still fails a run whose log shows ngspice's transient-op fallback.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| cal_typical | f0 within 3%, tt | 1.23% (code 26) | met |
-| f0_calibrated | within 3%, every corner | 1.23% (tt, code 26), 1.02% (slow_cold, code 8), 0.47% (fast_hot, code 43) | met |
-| f0_calibrated_mismatch | within 3%, 5 samples at tt | 0.81, 1.42, 1.01, 0.83, 0.60% | met |
+| cal_typical | f0 within 3%, tt | 1.10% (code 26) | met |
+| f0_calibrated | within 3%, every corner | 1.10% (tt, code 26), 0.79% (slow_cold, code 8), 1.34% (fast_hot, code 44) | met |
+| f0_calibrated_mismatch | within 3%, 5 samples at tt | 1.26, 0.13, 0.26, 0.32, 1.36% | met |
 | done_time | 300 us | 246 us at every corner | met |
-| supply_current | 60 uA, tt | 51.0 uA | met |
-| dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.327 LSB | met |
-| q_calibrated | 4.25 to 5.75, every corner | 5.03 (tt), 5.32 (slow_cold), 4.75 (fast_hot) (commit e916fec) | met on the schematic; the row asks for extracted MI-DDTAs |
-| input_noise | 250 uVrms, tt | 215.6 uVrms (commit e916fec) | met on the schematic; the row asks for extracted MI-DDTAs |
-| dda_phase_margin | 55 deg, every corner | 72.4 (tt), 58.2 (slow_cold, DDTA2), 79.8 deg (fast_hot) (commit e916fec) | met on the schematic; the row asks for the extracted DDA |
-| startup | 20 us | 45.5 us (tt), 43.7 us (slow_cold), 35.6 us (fast_hot) | unmet |
-| cal_0v85 (stretch) | within 3% at 0.85 V | 0.37% (tt), 1.69% (slow_cold), 0.96% (fast_hot) | met |
+| supply_current | 60 uA, tt | 53.5 uA | met |
+| dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.366 LSB | met |
+| q_calibrated | 4.25 to 5.75, every corner | 5.07 (tt), 5.33 (slow_cold), 4.61 (fast_hot) | met on the schematic; the row asks for extracted MI-DDTAs |
+| input_noise | 250 uVrms, tt | 216.3 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
+| dda_phase_margin | 55 deg, every corner | 72.6 (tt), 58.5 (slow_cold, DDTA2), 79.9 deg (fast_hot) | met on the schematic; the row asks for the extracted DDA |
+| startup | 20 us | 11.6 us (tt), 18.0 us (slow_cold), 18.4 us (fast_hot) | met on the schematic |
+| cal_0v85 (stretch) | within 3% at 0.85 V | 1.40% (tt), 1.47% (slow_cold), 0.94% (fast_hot) | met |
 | model_code, model_thd (stretch) | 1 LSB, 1% | model not built | not built |
 | fsm_bench, fsm_reset, flow_violations, flow_slack_slow, flow_slack_fast | 0, 0, 0, 0 ns, 0 ns | not built | not built |
 
@@ -113,35 +118,36 @@ The project's own rows from the same run:
 
 | row | limit | figure | state |
 |---|---|---|---|
-| ta_compression_hp, _bp, _lp, _bp1 | gm change 0.5% at each TA's swing | 0.356, 0.184, 0.224, 0.051% at tt; 0.083, 0.142, 0.017, 0.036% at fast_hot; no operating point at slow_cold | unmet |
-| filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 4.3 mV (slow_cold), 14.4 mV (fast_hot) (the same on commit e916fec) | met |
-| filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 8.2, 5.2, 10.8, 6.2, 7.7 mV | met |
-| migd_rectification | 1 mV | 0.49 mV (tt), 0.53 mV (slow_cold), 0.48 mV (fast_hot) | met |
-| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 72.0 to 76.0 deg (commit e916fec) | met |
-| startup_mismatch | 20 us, 5 samples at fast_hot | 34.3, 36.5, 41.0, 41.2, 38.3 us | unmet |
+| ta_compression_hp, _bp, _lp, _bp1 | gm change 0.5% at each TA's swing | 0.355, 0.187, 0.265, 0.044% at tt; 0.082, 0.154, 0.071, 0.023% at fast_hot; no operating point at slow_cold | unmet |
+| filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 4.3 mV (slow_cold), 14.2 mV (fast_hot) | met |
+| filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 8.7, 8.0, 19.2, 11.4, 18.8 mV | met, with little margin (Design failures, "DC offset margin on mismatch samples") |
+| migd_rectification | 1 mV | 0.64 mV (tt), 0.70 mV (slow_cold), 0.80 mV (fast_hot) | met |
+| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 73.1, 73.7, 74.3, 71.4 deg, sample 5 without a seed; 71.4 to 74.3 deg on all five (`signoff sim` of commit 58bf1ef) | met |
+| startup_mismatch | 20 us, 5 samples at fast_hot | 23.4, 30.2, 18.1, 22.1, 43.4 us | unmet |
 | cmp_decisions | 0 wrong decisions | 0 at every corner | met |
 | cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
 
-The DAC has 56 fixed units, so the calibrated codes are 26 (tt), 8 (slow_cold) and 43 (fast_hot), and
+The DAC has 56 fixed units, so the calibrated codes are 26 (tt), 8 (slow_cold) and 44 (fast_hot), and
 fast_hot with A2 code 7 lands on code 51 (Design failures, "DAC range at A2 code 7").
 
 Supply current by block at tt with the calibrated code 25 and the half unit on, the clock parked and
-no tone (the supply_split bench at tt on commit 9d20ecc, mean over 80 to 100 us):
+no tone (the supply_split bench at tt on commit 58bf1ef, mean over 80 to 100 us):
 
 | block | current |
 |---|---|
 | bias reference into ibias | 1.00 uA |
-| bias cell | 4.18 uA |
-| dac6 | 3.62 uA |
+| bias cell | 5.07 uA |
+| dac6 | 4.38 uA |
 | adac3, A1 at code 2 | 1.06 uA |
 | adac3, A2 at code 0 | 0.16 uA |
-| DDTA1 | 10.52 uA |
-| DDTA2 | 17.98 uA |
-| DDTA3 | 6.25 uA |
-| DDTA4 | 5.85 uA |
+| DDTA1 | 10.71 uA |
+| DDTA2 | 18.31 uA |
+| DDTA3 | 6.34 uA |
+| DDTA4 | 5.96 uA |
 | comparator, clock parked | 0.005 uA |
+| rstseq | 0.046 uA |
 | logic drivers | 0.001 uA |
-| total | 50.63 uA |
+| total | 53.05 uA |
 
 ## Using it
 
@@ -160,7 +166,7 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: ddta, dac6, adac3, bias, cmp |
+| xschem/ | leaf cells: ddta, dac6, adac3, bias, cmp, rstseq |
 | netlist/ | shadow_bpf and digshade, hand-written SPICE above the leaf cells |
 | rtl/ | the calibration FSM and its d_cosim view |
 | bench/ | ngspice benches and the measurement scripts they call |
