@@ -86,9 +86,9 @@ of the transient. With sharp self-timed edges ngspice stopped the whole-circuit 
 The figures below come from one clean-clone CI run (`.ci/run`) of commit a898f7c (2026-12-25, 21.5
 minutes on 8 cores, SIGNOFF FAIL only because one dda_loop mismatch sample lost its continuation seed),
 on schematics: no block is drawn yet, so nothing is extracted. The next commit, 58bf1ef, lets the
-continuation keep its last converged step; dda_phase_margin_mismatch comes from a `signoff sim` run of
-that commit, and the final clean-clone CI run checks every row again. Unmet rows are listed with their
-reasons in `signoff/pending`.
+continuation keep its last converged step. The clean-clone CI run of commit f33fa62 (22.1 minutes on 8
+cores, SIGNOFF OPEN) gave the same figures, with dda_phase_margin_mismatch at 71.4 to 74.3 deg on all
+five samples. Unmet rows are listed with their reasons in `signoff/pending`.
 
 Every operating point of the filter, dda_loop, migd and ta_gm benches starts from nodesets that
 bench/seed_op.py finds beside the bench: it solves the same deck with a resistor across each MIGD half,
@@ -122,7 +122,7 @@ The project's own rows from the same run:
 | filter_dc_offset | 20 mV, every corner | 8.2 mV (tt), 4.3 mV (slow_cold), 14.2 mV (fast_hot) | met |
 | filter_dc_offset_mismatch | 20 mV, 5 samples at tt | 8.7, 8.0, 19.2, 11.4, 18.8 mV | met, with little margin (Design failures, "DC offset margin on mismatch samples") |
 | migd_rectification | 1 mV | 0.64 mV (tt), 0.70 mV (slow_cold), 0.80 mV (fast_hot) | met |
-| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 73.1, 73.7, 74.3, 71.4 deg, sample 5 without a seed; 71.4 to 74.3 deg on all five (`signoff sim` of commit 58bf1ef) | met |
+| dda_phase_margin_mismatch | 55 deg, 5 samples at tt | 71.4 to 74.3 deg (clean-clone CI run of commit f33fa62) | met |
 | startup_mismatch | 20 us, 5 samples at fast_hot | 23.4, 30.2, 18.1, 22.1, 43.4 us | unmet |
 | cmp_decisions | 0 wrong decisions | 0 at every corner | met |
 | cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
