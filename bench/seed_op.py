@@ -9,9 +9,9 @@ stepping methods stall on a branch where the DDA outputs sit at a rail.
 This script solves the deck's circuit in its own ngspice processes with a resistor across each
 MIGD half, 1 MOhm first and then ten times more at each step up to 10 GOhm, each step starting
 from the solution of the one before. It then writes seeded.sp: the deck's circuit as it stands,
-no resistor added, with every node voltage of the last step that converged as a nodeset. Arguments NAME=VALUE
-first set sources and passives of the deck, as the bench's `alter` would, because an operating
-point at a new DAC code or with another loop opened needs its own start. The bench sources
+no resistor added, with every node voltage of the last step that converged as a nodeset.
+Arguments NAME=VALUE first set sources and passives of the deck, as the bench's `alter` would,
+because an operating point at a new DAC code or with another loop opened needs its own start. The bench sources
 seeded.sp, so each of its operating points is a Newton solution of the unchanged circuit, which
 bench/newton_op.py still checks. If the first step finds no Newton point there is no seeded.sp, and
 the bench's `source` fails.
