@@ -13,9 +13,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 FSM_VVP := $(BUILD)/rtl/digshade_cal
 CONFIG := signoff/digshade.toml
 
-.PHONY: all netlists schematics rtl cal sim test unit signoff review crossings clean
+.PHONY: all netlists schematics rtl layout rules plot cal sim test unit signoff review crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,29 @@ PORTS_cmp := clk=in,bp=in,q=out,vdd=io,vss=io
 PORTS_rstseq := rst=in,irst=in,rst_q=out,vdd=io,vss=io
 schematics:
 	$(foreach cell,$(GENERATED),$(PYTHON) xschem/gen_sch.py xschem/src/$(cell).cir xschem/$(cell).sch '$(PORTS_$(cell))' &&) true
+
+# the drawn ddta: Magic writes its GDS, and LVS compares it with the schematic less the estimated
+# wire loads (the ideal capacitors), which only stand in for the layout in schematic simulation
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(LAYOUT)/ddta.gds $(LAYOUT)/ddta.spice
+
+$(LAYOUT)/ddta.gds: layout/ddta.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ddta.tcl) < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 $(LAYOUT)/magic.log; exit 1; }
+
+$(LAYOUT)/ddta.spice: $(BUILD)/xschem/ddta.spice
+	@mkdir -p $(LAYOUT)
+	grep -v '^C' $< > $@
+
+rules: $(LAYOUT)/ddta.gds
+	$(PYTHON) layout/rules.py $<
+
+plot: $(LAYOUT)/ddta.gds
+	$(PYTHON) layout/plot.py $< doc/ddta_layout.png
 
 rtl: $(FSM_VVP)
 
@@ -60,9 +83,9 @@ unit:
 signoff: all
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run signoff/ddta.toml; drawn=$$?; signoff run $(CONFIG); whole=$$?; test $$drawn -eq 0 -a $$whole -eq 0
 
-test: all unit signoff
+test: all unit rules signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,1737 @@
+# MI-DDTA layout, drawn with the kit's Magic generators and wired by its own coordinates
+#
+# Run from the output folder (the Makefile uses build/layout):
+#   magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc layout/ddta.tcl < /dev/null
+# DDTA_SECTION=name draws one section alone, with its exits labelled as ports, for its own DRC and LVS.
+
+namespace eval lay {
+  variable ox 0.0
+  variable oy 0.0
+  variable exits {}
+}
+
+# Magic's own commands (box, port, save, exit) must not be shadowed by a name in lay.
+# Coordinates in every section are microns from the section's lower left corner.
+proc lay::origin {x y} {
+  variable ox
+  variable oy
+  set ox $x
+  set oy $y
+}
+
+proc lay::abs {x y} {
+  variable ox
+  variable oy
+  return [list [expr {$x + $ox}] [expr {$y + $oy}]]
+}
+
+proc lay::area {x1 y1 x2 y2} {
+  variable ox
+  variable oy
+  box values [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]
+}
+
+# a kit device with its outline's lower left at (x, y)
+proc lay::place {kind name x y args} {
+  lay::area $x $y $x $y
+  magic::gencell sg13g2::$kind $name {*}$args
+  select cell $name
+  move to {*}[lay::abs $x $y]
+  select clear
+}
+
+# the same, turned a quarter clockwise
+proc lay::place_turned {kind name x y args} {
+  lay::area $x $y $x $y
+  magic::gencell sg13g2::$kind $name {*}$args
+  select cell $name
+  clockwise 90
+  move to {*}[lay::abs $x $y]
+  select clear
+}
+
+# Magic writes an rppd without EXTBlock, which LVS needs to see the resistor.
+proc lay::extblock {name} {
+  select cell $name
+  pushstack
+  select top cell
+  select area poly,pc,pres
+  lassign [select bbox] x1 y1 x2 y2
+  property MASKHINTS_EXTBLOCK [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+  select clear
+  popstack
+}
+
+# centre of a generator's terminal label, e.g. lay::term m1 D0
+proc lay::term {name label} {
+  variable ox
+  variable oy
+  box values -99999 -99999 -99999 -99999
+  findlabel $name/$label
+  lassign [box values] x1 y1 x2 y2
+  if {$x1 == -99999} { error "no terminal $name/$label" }
+  return [list [expr {($x1 + $x2) / 2.0 - $ox}] [expr {($y1 + $y2) / 2.0 - $oy}]]
+}
+
+proc lay::outline {name} {
+  variable ox
+  variable oy
+  select cell $name
+  lassign [box values] x1 y1 x2 y2
+  select clear
+  return [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]]
+}
+
+proc lay::fill {layer x1 y1 x2 y2} {
+  lay::area $x1 $y1 $x2 $y2
+  paint $layer
+}
+
+# Horizontal and vertical wires of width w, centred on the given line.
+proc lay::hwire {layer y x1 x2 {w 0.3}} {
+  set h [expr {$w / 2.0}]
+  lay::fill $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc lay::vwire {layer x y1 y2 {w 0.3}} {
+  set h [expr {$w / 2.0}]
+  lay::fill $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# One via from metal n to metal n+1. The kit's via procedures read the box in internal units.
+proc lay::cut {n x y} {
+  if {$n == 5} {
+    lay::topvia $x $y
+    return
+  }
+  lay::area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  units internal
+  sg13g2::via${n}_draw
+  units microns
+}
+
+# TopVia1 from Metal5 to TopMetal1, whose drawing procedure wants a 0.62 um box
+proc lay::topvia {x y} {
+  lay::area [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+  units internal
+  sg13g2::via5_draw
+  units microns
+}
+
+# Vias from metal a up to metal b; the metals between get pads big enough for their minimum area.
+proc lay::stack {a b x y} {
+  for {set n $a} {$n < $b} {incr n} {
+    lay::cut $n $x $y
+    if {$n > $a} {
+      lay::fill m$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+  }
+}
+
+# substrate tie over a box at least 0.16 um on a side
+proc lay::tie {x1 y1 x2 y2} {
+  lay::area $x1 $y1 $x2 $y2
+  sg13g2::subconn_draw
+}
+
+# A section hands each net that leaves it to the join as a 1 um Metal4 pad on its top edge.
+proc lay::exit {net x y} {
+  variable exits
+  lay::fill m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+  lappend exits [list $net {*}[lay::abs $x $y]]
+}
+
+proc lay::pin {net layer x1 y1 x2 y2 n} {
+  lay::fill $layer $x1 $y1 $x2 $y2
+  label $net c $layer
+  select area label
+  port make $n
+  select clear
+}
+
+proc lay::section_dda {} {
+  # Metal3 track levels (t) and Metal4 verticals (v) shared by the groups below
+  array set t {d2 2.6 s 3.3 w 3.3 vss 4.1 g7 5.0 pb 7.6 vnr 8.4 w6 10.5 vdd 13.8 a 14.5 x 15.2}
+  array set v {g1 1.6 g2 2.9 vss 4.7 x 10.37 s 11.75 a 13.13 pb 20.5 ib 22.36 vdd 25.3
+               g7 39.5 cx 42.3 vss2 48.6 vdd2 75.6 rst 77.0 w 78.5}
+  set top 33.5
+
+  # band S: ib sinks, output NMOS and class-AB bias
+  lay::place sg13_lv_nmos m8m9 2.5 2.1 w 4 l 4 nf 9 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m10 43.0 2.1 w 2 l 4 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m7 49.5 2.1 w 2 l 1 nf 7 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m22 60.5 2.1 w 2 l 1 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m21 63.2 2.1 w 5 l 0.5 nf 2 conn_gates 1 viagate 0
+  # polycov 50 shortens XM20's gate contacts: full width they sit 0.16 um from its S/D pads (M1.b).
+  lay::place sg13_lv_nmos m20 66.3 2.1 w 0.15 l 7.5 polycov 50 viagate 0
+  lay::place sg13_lv_nmos m28 75.1 2.1 w 0.3 l 0.5 viagate 0
+  lay::tie 1.6 1.2 79.0 1.36
+
+  # band M: dda_pb mirror, one row in one well
+  # Drains from the left, one per strip: pb, a, x, x, vnr, a, a, x; sources between them.
+  lay::place sg13_lv_pmos m4m5m11m23 1.2 10.0 w 1 l 4 nf 15 conn_gates 1 viagate 0 guard 1
+  lay::place sg13_lv_pmos m6 71.0 8.2 w 5 l 0.5 nf 4 conn_gates 1 viagate 0 guard 1
+
+  # band T: input pair, XM3, Miller network
+  # Row a is ABBA and row b BAAB in 2-finger units (source, drain, source); A is XM1.
+  foreach {row y} {a 20.5 b 26.8} {
+    lay::place sg13_lv_nmos m1m2$row 6.08 $y w 4 l 1 nf 8 conn_gates 0 viagate 0
+  }
+  foreach {name x y} {m1m2da 4.0 20.5 m1m2db 17.82 20.5 m1m2dc 4.0 26.8 m1m2dd 17.82 26.8} {
+    lay::place sg13_lv_nmos $name $x $y w 4 l 1 viagate 0
+  }
+  lay::place sg13_lv_pmos m3 21.0 21.0 w 2 l 0.5 nf 2 conn_gates 1 viagate 0 guard 1
+  lay::place cap_cmim c7 26.5 17.3 w 14 l 14
+  lay::place cap_cmim c8 44.2 17.3 w 12 l 12
+  for {set i 1} {$i <= 8} {incr i} {
+    lay::place_turned rppd r$i 58.5 [expr {17.3 + 1.5 * ($i - 1)}] w 0.5 l 20 bar 0 guard 0
+    lay::extblock r$i
+  }
+
+  # sinks: strips s vss s vss ib vss s vss s vss, then XM10 (vss, pb)
+  set sx {}
+  for {set k 0} {$k <= 9} {incr k} { lappend sx [expr {2.65 + 4.38 * $k}] }
+  lay::fill m1 42.0 2.17 43.5 2.33
+  lay::fill m1 20.02 2.17 20.32 2.6
+  foreach k {0 2 6 8} { lay::cut 2 [lindex $sx $k] $t(s) }
+  foreach k {1 3 5 7 9} { lay::cut 2 [lindex $sx $k] $t(vss) }
+  lay::cut 2 43.15 $t(vss)
+  lay::hwire m3 $t(s) 2.65 37.69
+  lay::hwire m3 $t(vss) 1.8 60.65
+  lay::stack 1 3 1.8 $t(vss)
+  lay::vwire m1 1.8 1.28 $t(vss)
+  lay::stack 1 4 $v(ib) 6.69
+  lay::vwire m4 $v(ib) 6.69 $top
+
+  # output NMOS XM7: strips vss and w in turn, gate g7
+  foreach k {0 2 4 6} { lay::cut 2 [expr {49.65 + 1.38 * $k}] $t(vss) }
+  foreach k {1 3 5 7} { lay::cut 2 [expr {49.65 + 1.38 * $k}] $t(w) }
+  lay::hwire m3 $t(w) 51.03 $v(w)
+  lay::cut 2 60.65 $t(vss)
+  lay::stack 1 4 $v(vss2) $t(vss)
+  lay::vwire m1 $v(vss2) 1.28 $t(vss)
+  lay::vwire m4 $v(vss2) $t(vss) $top
+  lay::cut 1 54.48 4.69
+  lay::fill m2 54.33 4.545 54.63 5.145
+  lay::cut 2 54.48 $t(g7)
+  lay::hwire m3 $t(g7) $v(g7) 74.8
+
+  # class-AB bias: XM22 and XM21 diodes, XM20 and XM28 onto g7
+  lay::fill m1 61.88 2.17 62.18 2.6
+  lay::fill m1 64.08 2.17 64.38 2.6
+  lay::fill m1 61.88 3.4 63.5 3.7
+  foreach x {63.35 65.11 66.45 76.13} { lay::cut 2 $x $t(d2) }
+  lay::hwire m3 $t(d2) 63.35 76.13
+  lay::fill m1 65.9 2.45 66.6 2.66
+  lay::fill m2 65.95 2.41 66.55 2.70
+  lay::fill m1 74.24 2.45 75.25 2.66
+  lay::fill m2 74.29 2.47 75.35 2.70
+  lay::cut 1 74.8 2.555
+  lay::vwire m2 74.8 2.555 $t(g7) 0.2
+  lay::cut 2 74.8 $t(g7)
+  lay::fill m1 75.98 2.515 76.6 2.725
+  lay::fill m2 76.03 2.475 76.56 2.765
+  lay::fill m1 75.46 2.91 76.2 3.07
+  lay::fill m1 75.46 2.17 77.15 2.33
+  lay::stack 1 4 $v(rst) 2.25
+  lay::vwire m4 $v(rst) 2.25 $top
+  lay::cut 1 70.42 2.86
+  lay::vwire m2 70.42 2.86 $t(vnr) 0.2
+  lay::cut 2 70.42 $t(vnr)
+  lay::vwire m2 64.23 7.3 $t(vnr) 0.2
+  lay::cut 2 64.23 $t(vnr)
+  lay::vwire m4 $v(w) $t(w) $top
+  lay::cut 3 $v(w) $t(w)
+
+  # mirror: pb diode and gate, vnr down, drains and sources up to the channel tracks
+  set mx {}
+  for {set k 0} {$k <= 15} {incr k} { lappend mx [expr {2.17 + 4.38 * $k}] }
+  lay::fill m1 2.02 10.75 2.32 11.2
+  lay::cut 1 4.36 10.83
+  lay::vwire m2 4.36 $t(pb) 10.83 0.2
+  lay::cut 2 4.36 $t(pb)
+  lay::cut 2 47.53 $t(pb)
+  lay::vwire m2 47.53 4.3 $t(pb) 0.2
+  lay::hwire m3 $t(pb) 4.36 47.53
+  lay::cut 3 $v(pb) $t(pb)
+  lay::vwire m4 $v(pb) $t(pb) $top
+  lay::vwire m2 [lindex $mx 8] $t(vnr) 11.2 0.2
+  lay::cut 2 [lindex $mx 8] $t(vnr)
+  lay::hwire m3 $t(vnr) [lindex $mx 8] 70.42
+  foreach {net ks} {vdd {1 3 5 7 9 11 13 15} a {2 10 12} x {4 6 14}} {
+    foreach k $ks {
+      lay::vwire m2 [lindex $mx $k] 11.9 $t($net) 0.2
+      lay::cut 2 [lindex $mx $k] $t($net)
+    }
+  }
+  lay::cut 1 4.36 12.64
+  lay::vwire m2 4.36 12.64 $t(vdd) 0.2
+  lay::cut 2 4.36 $t(vdd)
+  lay::hwire m3 $t(vdd) 4.36 $v(vdd2)
+  lay::hwire m3 $t(a) 10.93 54.73
+  lay::hwire m3 $t(x) $v(x) 73.29
+  lay::cut 3 $v(vdd) $t(vdd)
+  lay::vwire m4 $v(vdd) $t(vdd) $top
+  lay::cut 3 $v(vdd2) $t(vdd)
+  lay::vwire m4 $v(vdd2) $t(vdd) $top
+
+  # XM6: sources vdd, drains w, gate x from the top bar
+  foreach k {0 2 4} { lay::cut 2 [expr {71.97 + 0.88 * $k}] $t(vdd) }
+  foreach k {1 3} { lay::cut 2 [expr {71.97 + 0.88 * $k}] $t(w6) }
+  lay::hwire m3 $t(w6) 72.85 $v(w)
+  lay::cut 3 $v(w) $t(w6)
+  lay::cut 1 73.29 14.47
+  lay::vwire m2 73.29 14.47 $t(x) 0.2
+  lay::cut 2 73.29 $t(x)
+  lay::cut 1 74.17 14.84
+  lay::vwire m2 74.17 $t(vdd) 14.84 0.2
+  lay::cut 2 74.17 $t(vdd)
+
+  # input pair: g1 on the bottom pads, g2 on the top pads of each row
+  # g2's vertical runs down to the g1 bar level so that both gate wires have the same length.
+  set fx {}
+  for {set j 0} {$j < 8} {incr j} { lappend fx [expr {6.92 + 1.38 * $j}] }
+  foreach {y1 g1f g2f} {20.5 {0 1 6 7} {2 3 4 5} 26.8 {2 3 4 5} {0 1 6 7}} {
+    foreach j $g1f {
+      lay::fill m1 [expr {[lindex $fx $j] - 0.15}] [expr {$y1 - 0.4}] [expr {[lindex $fx $j] + 0.15}] [expr {$y1 + 0.2}]
+    }
+    lay::hwire m1 [expr {$y1 - 0.4}] $v(g1) [lindex $fx [lindex $g1f end]]
+    lay::cut 1 $v(g1) [expr {$y1 - 0.4}]
+    foreach j $g2f {
+      lay::fill m1 [expr {[lindex $fx $j] - 0.15}] [expr {$y1 + 4.54}] [expr {[lindex $fx $j] + 0.15}] [expr {$y1 + 5.14}]
+    }
+    lay::hwire m1 [expr {$y1 + 5.14}] $v(g2) [lindex $fx [lindex $g2f end]]
+    lay::cut 1 $v(g2) [expr {$y1 + 5.14}]
+
+    # dummies and ties, all on vss
+    lay::tie 3.4 [expr {$y1 + 0.12}] 3.56 [expr {$y1 + 4.62}]
+    lay::tie 19.94 [expr {$y1 + 0.12}] 20.1 [expr {$y1 + 4.62}]
+    lay::fill m1 3.4 [expr {$y1 + 0.07}] 4.4 [expr {$y1 + 0.23}]
+    lay::fill m1 3.4 [expr {$y1 + 2.2}] 5.68 [expr {$y1 + 2.5}]
+    lay::fill m1 19.1 [expr {$y1 + 0.07}] 20.1 [expr {$y1 + 0.23}]
+    lay::fill m1 17.82 [expr {$y1 + 2.2}] 20.1 [expr {$y1 + 2.5}]
+    lay::stack 1 4 $v(vss) [expr {$y1 + 2.35}]
+  }
+  lay::vwire m2 $v(g1) 20.1 $top
+  lay::vwire m2 $v(g2) 20.1 $top
+  lay::stack 2 4 $v(g1) $top
+  lay::stack 2 4 $v(g2) $top
+  lay::vwire m4 $v(vss) $t(vss) $top
+  lay::cut 3 $v(vss) $t(vss)
+  # The right ties return to vss below row a, clear of g1's bar.
+  lay::fill m1 19.94 19.3 20.1 31.47
+  lay::stack 1 3 20.02 19.45
+  lay::hwire m3 19.45 $v(vss) 20.02
+  lay::cut 3 $v(vss) 19.45
+
+  # pair drains: x, s, a tracks in row a and a, s, x in row b
+  set px {}
+  for {set k 0} {$k <= 8} {incr k} { lappend px [expr {6.23 + 1.38 * $k}] }
+  foreach {y ks} {21.7 {1 7} 24.05 {3 5} 28.0 {1 7} 30.35 {3 5} 22.87 {0 2 4 6 8} 29.17 {0 2 4 6 8}} {
+    foreach k $ks { lay::cut 2 [lindex $px $k] $y }
+  }
+  lay::hwire m3 21.7 [lindex $px 1] [lindex $px 7]
+  lay::hwire m3 24.05 [lindex $px 3] [lindex $px 5]
+  lay::hwire m3 28.0 [lindex $px 1] [lindex $px 7]
+  lay::hwire m3 30.35 [lindex $px 3] [lindex $px 5]
+  lay::hwire m3 22.87 [lindex $px 0] 23.73
+  lay::hwire m3 29.17 [lindex $px 0] [lindex $px 8]
+  foreach {net ys} {x {21.7 30.35} s {22.87 29.17} a {24.05 28.0}} {
+    foreach y $ys { lay::cut 3 $v($net) $y }
+    lay::cut 3 $v($net) $t($net)
+  }
+  lay::vwire m4 $v(x) $t(x) 30.35
+  lay::vwire m4 $v(s) $t(s) 29.17
+  lay::vwire m4 $v(a) $t(a) 28.0
+
+  # XM3: drains s, source and ring vdd, gate a
+  lay::cut 2 21.97 22.87
+  lay::cut 2 23.73 22.87
+  lay::cut 2 22.85 23.6
+  lay::hwire m3 23.6 22.85 $v(vdd)
+  lay::fill m1 24.16 23.45 25.45 23.75
+  lay::stack 1 4 $v(vdd) 23.6
+  lay::cut 1 22.41 21.83
+  lay::vwire m2 22.41 $t(a) 21.83 0.2
+  lay::cut 2 22.41 $t(a)
+
+  # Miller caps: g7 onto XC7's top plate, x between XC7's bottom and XC8's top plates
+  # TopMetal1 straps stay 1.64 um wide and 1.64 um from the other plate (TM1.a, TM1.b).
+  lay::vwire m4 $v(g7) $t(g7) 16.2
+  lay::cut 3 $v(g7) $t(g7)
+  lay::fill m5 39.1 15.8 39.9 16.6
+  lay::cut 4 $v(g7) 16.2
+  lay::topvia $v(g7) 16.2
+  lay::fill m6 38.68 15.57 40.32 18.5
+  lay::fill m5 41.6 18.0 43.71 19.0
+  lay::topvia 43.4 18.5
+  lay::fill m6 42.77 17.6 47.0 19.8
+  lay::cut 4 $v(cx) 18.5
+  lay::vwire m4 $v(cx) $t(x) 18.5
+  lay::cut 3 $v(cx) $t(x)
+
+  # zero resistor: cz from XC8's bottom plate, eight rppd in series, w from r8
+  lay::fill m5 57.3 17.3 58.15 17.85
+  lay::stack 2 5 57.9 17.55
+  lay::fill m2 57.75 17.4 58.9 17.7
+  for {set i 1} {$i < 8} {incr i} {
+    set ya [expr {17.55 + 1.5 * ($i - 1)}]
+    set yb [expr {$ya + 1.5}]
+    if {$i % 2} {
+      lay::fill m2 78.96 [expr {$ya - 0.15}] 79.28 [expr {$yb + 0.15}]
+    } else {
+      lay::fill m2 58.58 [expr {$ya - 0.15}] 58.9 [expr {$yb + 0.15}]
+    }
+  }
+  lay::cut 2 58.74 28.05
+  lay::fill m2 58.55 27.87 59.1 28.23
+  lay::hwire m3 28.05 58.74 $v(w)
+  lay::cut 3 $v(w) 28.05
+
+  # exits
+  foreach {net key} {dda_g1 g1 dda_g2 g2 vss vss dda_pb pb ib ib vdd vdd vss vss2 vdd vdd2 rst_late rst w w} {
+    lay::exit $net $v($key) $top
+  }
+  return {80.6 34.0}
+}
+
+# section dda end
+
+# section migd begin
+# MIGD divider. Right: the matched array C1..C6 in a ring of dummies, with the sink line
+# (XM92, XM93, XM119) and the follower copy (XM118) drawn beneath it. Left: the six MIGD
+# elements in two mirrored columns, dda_g1 elements (1 to 3) left and dda_g2 elements (4 to 6)
+# right, each column with its supply and reset trunks on its outer side. A bottom band joins
+# the trunks; a top band joins the element gate trunks to the array.
+# Outline 129.5 x 75.9 um.
+
+namespace eval lay {
+  variable migd_f {0 0 0}
+  variable migd_tw 33.4
+  variable migd_h 75.9
+  # bottom band, one Metal3 line per net
+  variable migd_band {vss 1.5 vdd 2.1 sink 2.7 brep 3.3 ref 3.9 rst_gate 4.5 rst_go 5.1}
+  # Metal4 trunks beside each element column
+  variable migd_left {vss 1.5 sink 2.15 rst_gate 2.8 brep 3.45 rst_go 4.1 ref 4.75 vdd 5.4}
+  variable migd_right {vdd 75.1 ref 75.75 rst_go 76.4 brep 77.05 rst_gate 77.7 sink 78.35 vss 79.0}
+  # Metal3 tracks of an element, y in the element
+  variable migd_track {vss 0.5 rst_gate 1.1 rst_go 1.7 vdd 2.3 sink 2.9 brep 3.5 ref 4.1}
+}
+
+proc lay::section_migd {} {
+  variable migd_band
+  variable migd_left
+  variable migd_right
+  variable migd_track
+  variable migd_tw
+  variable migd_h
+  set top [expr {$migd_h - 0.5}]
+  set left_x 5.9
+  set right_x 41.3
+
+  lay::migd_array
+  lay::migd_under
+
+  # elements, one row per input pair: {left element, right element, y}
+  foreach row {{1 4 50.6} {2 5 28.2} {3 6 5.8}} {
+    lassign $row k1 k2 oy
+    lay::migd_element $k1 $left_x $oy 0 13.4
+    lay::migd_element $k2 $right_x $oy 1 14.0
+    foreach {net x} [concat $migd_left $migd_right] {
+      lay::cut 3 $x [expr {$oy + [dict get $migd_track $net]}]
+    }
+  }
+
+  # element gate trunks, top band to the array channel and the exits
+  set g1x [expr {$left_x + 32.8}]
+  set g2x [expr {$right_x + $migd_tw - 32.8}]
+  lay::vwire m4 $g1x 16.5 73.8
+  lay::vwire m4 $g2x 16.5 74.4
+  foreach oy {5.8 28.2 50.6} {
+    foreach x [list $g1x $g2x] {
+      lay::cut 3 $x [expr {$oy + 10.7}]
+      lay::cut 4 $x [expr {$oy + 11.2}]
+    }
+  }
+  foreach x [list $g1x 103.47 126.6] {
+    lay::cut 3 $x 73.8
+  }
+  foreach x [list $g2x 104.45 127.9] {
+    lay::cut 3 $x 74.4
+  }
+  lay::hwire m3 73.8 $g1x 126.6
+  lay::hwire m3 74.4 $g2x 127.9
+  lay::vwire m4 126.6 73.8 $top
+  lay::exit dda_g1 126.6 $top
+  lay::vwire m4 127.9 74.4 $top
+  lay::exit dda_g2 127.9 $top
+
+  # inputs: {net, trunk x, line y, element end x}; plate, trunk to the exit, line to the element
+  set inputs {
+    yp1 83.7 64.0 21.6 yn2 85.0 42.2 51.43 ref 86.3 19.2 21.6
+    yn1 124.22 64.6 51.43 yp2 122.92 41.6 21.6 fb 121.62 19.8 51.43
+  }
+  foreach {net x y xe} $inputs {
+    lay::stack 3 5 $x $y
+    lay::hwire m3 $y $xe $x
+    lay::vwire m4 $x $y $top
+    lay::exit $net $x $top
+  }
+  lay::vwire m4 86.3 [dict get $migd_band ref] 19.2
+  lay::cut 3 86.3 [dict get $migd_band ref]
+
+  # bottom band and column trunks
+  set ends {vss 128.1 vdd 124.03 sink 127.1 brep 127.7 ref 86.3 rst_gate 77.7 rst_go 76.4}
+  foreach {net y} $migd_band {
+    lay::hwire m3 $y [dict get $migd_left $net] [dict get $ends $net]
+  }
+  foreach group [list $migd_left $migd_right] {
+    foreach {net x} $group {
+      set y [dict get $migd_band $net]
+      lay::cut 3 $x $y
+      if {$net in {vss vdd} || ($net in {rst_gate rst_go} && $group eq $migd_left)} {
+        lay::vwire m4 $x $y $top
+        lay::exit $net $x $top
+      } else {
+        lay::vwire m4 $x $y [expr {50.6 + [dict get $migd_track $net]}]
+      }
+    }
+  }
+  lay::exit dda_pb 87.6 $top
+
+  # outline
+  return [list 129.5 $migd_h]
+}
+
+# Divider array: rows C1 C4 / C5 C2 / C3 C6, one input pair a row, dda_g1 and dda_g2 in a
+# checkerboard and point symmetric about the array centre. Each top plate has a tab into the
+# channel between the columns, where two Metal4 buses collect dda_g1 and dda_g2.
+proc lay::migd_array {} {
+  # dummies on vss; the generator limits a MIM side to 30 um, hence ten pieces
+  set n 0
+  foreach x {79.5 104.26} {
+    foreach y {5.8 69.88} {
+      lay::place cap_cmim cdmigd[incr n] $x $y w 22.96 l 2.1
+    }
+  }
+  foreach x {79.5 125.12} {
+    foreach y {9.7 29.76 49.82} {
+      lay::place cap_cmim cdmigd[incr n] $x $y w 2.1 l 18.26
+    }
+  }
+
+  # dummy plates joined into one ring, top to bottom plate at the corners
+  set side {79.5 82.8 9.1 9.7 79.5 82.8 29.16 29.76 79.5 82.8 49.22 49.82 79.5 82.8 69.28 69.88}
+  foreach {x1 x2 y1 y2} [concat $side [string map {79.5 125.12 82.8 128.42} $side]] {
+    lay::fill m5 $x1 $y1 $x2 $y2
+    lay::fill m6 [expr {$x1 + 0.8}] [expr {$y1 - 1.1}] [expr {$x2 - 0.8}] [expr {$y2 + 1.1}]
+    if {$y1 < 10 || $y1 > 69} {
+      lay::topvia [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    }
+  }
+  foreach y {5.8 69.88} {
+    lay::fill m5 103.66 $y 104.26 [expr {$y + 3.3}]
+    lay::fill m6 102.76 [expr {$y + 0.8}] 105.16 [expr {$y + 2.5}]
+  }
+  lay::cut 4 128.1 7.0
+  lay::vwire m4 128.1 1.5 7.0
+  lay::cut 3 128.1 1.5
+
+  # matched capacitors
+  foreach y {49.82 29.76 9.7} pair {{c1 c4} {c5 c2} {c3 c6}} {
+    lassign $pair left right
+    lay::place cap_cmim $left 83.4 $y w 18.26 l 18.26
+    lay::place cap_cmim $right 105.06 $y w 18.26 l 18.26
+  }
+
+  # gate tabs: left column near the top of its row, right column near the bottom
+  foreach y {49.82 29.76 9.7} bus {g1 g2 g1} {
+    set yt [expr {$y + 15.46}]
+    lay::fill m6 101.8 [expr {$yt - 0.9}] 104.1 [expr {$yt + 0.9}]
+    lay::topvia 103.47 $yt
+    if {$bus eq "g1"} {
+      lay::fill m5 103.16 [expr {$yt - 0.75}] 103.78 [expr {$yt + 0.31}]
+      lay::cut 4 103.47 [expr {$yt - 0.5}]
+    } else {
+      lay::fill m5 103.16 [expr {$yt - 0.31}] 104.76 [expr {$yt + 0.31}]
+      lay::cut 4 104.45 $yt
+    }
+  }
+  foreach y {49.82 29.76 9.7} bus {g2 g1 g2} {
+    set yb [expr {$y + 4.0}]
+    lay::fill m6 103.82 [expr {$yb - 0.9}] 106.2 [expr {$yb + 0.9}]
+    lay::topvia 104.45 $yb
+    if {$bus eq "g2"} {
+      lay::fill m5 104.14 [expr {$yb - 0.31}] 104.76 [expr {$yb + 0.75}]
+      lay::cut 4 104.45 [expr {$yb + 0.5}]
+    } else {
+      lay::fill m5 103.16 [expr {$yb - 0.31}] 104.76 [expr {$yb + 0.31}]
+      lay::cut 4 103.47 $yb
+    }
+  }
+
+  # Both buses span the same height, past their last tab, so that they load dda_g1 and
+  # dda_g2 alike.
+  lay::vwire m4 103.47 14.0 74.4
+  lay::vwire m4 104.45 14.0 74.4
+}
+
+# Beneath the array, bottom to top: XM118, XM93 with XM119, XM92. They are wired on Metal1
+# and Metal2 only; Metal3 under the array carries the input lines to the elements.
+# The 0.15 um wide devices use one-sided gate pads and no generator vias: with w = 0.15 the
+# kit's gate bars and source/drain vias come 0.12 to 0.145 um apart on Metal1 (M1.b).
+proc lay::migd_under {} {
+  set letters {a b c d e f g h i j k l m n o p q r s t u v w x y}
+
+  # XM118, 25 rows of two fingers. A lower row (gate pads below) and an upper row (gate
+  # pads above) share Metal1 straps on each strip; the gate pads of neighbouring pairs
+  # meet on one Metal1 bar.
+  set l20 {w 0.15 l 20 nf 2 conn_gates 0 viagate 0 viasrc 0 viadrn 0}
+  set strips {83.15 103.59 124.03}
+  lay::fill m1 82.35 6.45 124.18 6.75
+  for {set k 0} {$k < 13} {incr k} {
+    set yl [expr {6.6 + 1.82 * $k}]
+    lay::place sg13_lv_nmos m118[lindex $letters [expr {2 * $k}]] 83.0 $yl {*}$l20 topc 0 botc 1
+    if {$k < 12} {
+      lay::place sg13_lv_nmos m118[lindex $letters [expr {2 * $k + 1}]] 83.0 [expr {$yl + 0.91}] {*}$l20 topc 1 botc 0
+      foreach x $strips {
+        lay::fill m1 [expr {$x - 0.13}] [expr {$yl + 0.375}] [expr {$x + 0.13}] [expr {$yl + 1.245}]
+        lay::cut 1 $x [expr {$yl + 0.81}]
+      }
+      lay::fill m1 82.35 [expr {$yl + 1.5}] 124.18 [expr {$yl + 1.94}]
+    } else {
+      foreach x $strips {
+        lay::fill m1 [expr {$x - 0.13}] [expr {$yl + 0.375}] [expr {$x + 0.13}] [expr {$yl + 1.0}]
+        lay::cut 1 $x [expr {$yl + 0.86}]
+      }
+    }
+  }
+
+  # XM118 gate to ref, drains to vdd, sources to dda_brep
+  lay::fill m1 82.35 6.3 82.65 28.56
+  lay::cut 1 82.5 6.4
+  lay::vwire m2 82.5 3.9 6.4 0.2
+  lay::cut 2 82.5 3.9
+  lay::vwire m2 83.15 2.1 49.03 0.2
+  lay::cut 2 83.15 2.1
+  lay::vwire m2 103.59 3.3 29.3 0.2
+  lay::cut 2 103.59 3.3
+  lay::vwire m2 124.03 2.1 29.3 0.2
+  lay::cut 2 124.03 2.1
+
+  # substrate ties below and above each NMOS block, on a vss drop at the right end
+  foreach {x1 y1 x2} {83.0 5.75 124.2 83.0 29.85 124.2 81.5 37.35 125.7} {
+    set y2 [expr {$y1 + 0.3}]
+    lay::tie $x1 $y1 $x2 $y2
+    lay::fill m1 $x2 $y1 126.65 $y2
+    lay::cut 1 126.5 [expr {$y1 + 0.15}]
+  }
+  lay::vwire m2 126.5 1.5 37.5 0.2
+  lay::cut 2 126.5 1.5
+  lay::cut 2 126.5 30.7
+
+  # XM93 and XM119, five rows of 18 fingers sharing gate and source. The odd strips are
+  # drains, dda_brep and dda_sink in turn (5 and 4 a row, so 50 and 40 fingers).
+  set l2 {w 0.15 l 2 nf 18 conn_gates 0 viagate 0 viasrc 0 viadrn 0}
+  for {set k 0} {$k < 3} {incr k} {
+    set yl [expr {32.4 + 1.82 * $k}]
+    lay::place sg13_lv_nmos m93_119[lindex $letters [expr {2 * $k}]] 81.5 $yl {*}$l2 topc 0 botc 1
+    for {set i 0} {$i < 19} {incr i} {
+      set x [expr {81.65 + 2.44 * $i}]
+      if {$k < 2} {
+        lay::fill m1 [expr {$x - 0.13}] [expr {$yl + 0.375}] [expr {$x + 0.13}] [expr {$yl + 1.245}]
+        lay::cut 1 $x [expr {$yl + 0.81}]
+      } else {
+        lay::fill m1 [expr {$x - 0.13}] [expr {$yl + 0.375}] [expr {$x + 0.13}] [expr {$yl + 1.0}]
+        lay::cut 1 $x [expr {$yl + 0.86}]
+      }
+    }
+    if {$k < 2} {
+      lay::place sg13_lv_nmos m93_119[lindex $letters [expr {2 * $k + 1}]] 81.5 [expr {$yl + 0.91}] {*}$l2 topc 1 botc 0
+      lay::fill m1 80.85 [expr {$yl + 1.5}] 125.72 [expr {$yl + 1.94}]
+    }
+  }
+
+  # strips down to three Metal3 bars: vss, dda_sink (with the gates), dda_brep
+  lay::fill m1 80.85 32.25 125.72 32.55
+  lay::fill m1 80.85 31.2 81.15 36.16
+  lay::stack 1 3 81.0 31.3
+  for {set i 0} {$i < 19} {incr i} {
+    set x [expr {81.65 + 2.44 * $i}]
+    if {$i % 2 == 0} {
+      set y 30.7
+    } elseif {$i % 4 == 3} {
+      set y 31.3
+    } else {
+      set y 31.9
+    }
+    lay::vwire m2 $x $y 36.9 0.2
+    lay::cut 2 $x $y
+  }
+  lay::hwire m3 30.7 81.65 126.5
+  lay::hwire m3 31.3 81.0 127.1
+  lay::hwire m3 31.9 84.09 127.7
+  lay::vwire m2 127.1 2.7 31.3 0.2
+  lay::cut 2 127.1 31.3
+  lay::cut 2 127.1 2.7
+  lay::vwire m2 127.7 3.3 31.9 0.2
+  lay::cut 2 127.7 31.9
+  lay::cut 2 127.7 3.3
+
+  # XM92, five guard-ring rows of two fingers: S1 is the drain, D0 and D2 meet the vdd ring
+  set p20 {w 0.15 l 20 nf 2 guard 1 conn_gates 0 viagate 0 viasrc 0 viadrn 0 polycov 50}
+  for {set j 0} {$j < 5} {incr j} {
+    set y [expr {38.8 + 2.27 * $j}]
+    lay::place sg13_lv_pmos m92[lindex $letters $j] 83.0 $y {*}$p20
+    foreach x {83.97 124.85} {
+      lay::fill m1 [expr {$x - 0.13}] [expr {$y + 0.54}] [expr {$x + 0.13}] [expr {$y + 1.215}]
+    }
+    lay::fill m1 104.28 [expr {$y + 0.75}] 104.54 [expr {$y + 1.215}]
+    lay::cut 1 104.41 [expr {$y + 0.95}]
+    foreach x {94.19 114.63} {
+      lay::fill m1 [expr {$x - 0.2}] [expr {$y + 0.75}] [expr {$x + 0.2}] [expr {$y + 1.52}]
+      lay::cut 1 $x [expr {$y + 1.135}]
+    }
+    lay::fill m1 83.0 [expr {$y + 0.9}] 83.54 [expr {$y + 1.4}]
+    lay::cut 1 83.15 [expr {$y + 1.15}]
+  }
+
+  # XM92 drain to the dda_sink bar, gates to dda_pb
+  lay::vwire m2 104.41 31.3 48.83 0.2
+  lay::cut 2 104.41 31.3
+  foreach x {94.19 114.63} {
+    lay::vwire m2 $x 39.935 50.6 0.2
+    lay::cut 2 $x 50.6
+  }
+  lay::hwire m3 50.6 87.6 114.63
+  lay::cut 3 87.6 50.6
+  lay::vwire m4 87.6 50.6 75.4
+}
+
+# Frame of one element. Its x runs from the column's trunk side inwards, so the right
+# column is drawn as the mirror image of the left one.
+proc lay::migd_frame {ox oy mirror} {
+  variable migd_f
+  set migd_f [list $ox $oy $mirror]
+}
+
+proc lay::migd_x {x} {
+  variable migd_f
+  variable migd_tw
+  lassign $migd_f ox oy mirror
+  if {$mirror} { return [expr {$ox + $migd_tw - $x}] }
+  return [expr {$ox + $x}]
+}
+
+proc lay::migd_fill {layer x1 y1 x2 y2} {
+  variable migd_f
+  set oy [lindex $migd_f 1]
+  set a [lay::migd_x $x1]
+  set b [lay::migd_x $x2]
+  lay::fill $layer [expr {min($a, $b)}] [expr {$oy + $y1}] [expr {max($a, $b)}] [expr {$oy + $y2}]
+}
+
+proc lay::migd_hw {layer y x1 x2 {w 0.3}} {
+  variable migd_f
+  lay::hwire $layer [expr {[lindex $migd_f 1] + $y}] [lay::migd_x $x1] [lay::migd_x $x2] $w
+}
+
+proc lay::migd_vw {layer x y1 y2 {w 0.3}} {
+  variable migd_f
+  set oy [lindex $migd_f 1]
+  lay::vwire $layer [lay::migd_x $x] [expr {$oy + $y1}] [expr {$oy + $y2}] $w
+}
+
+proc lay::migd_cut {n x y} {
+  variable migd_f
+  lay::cut $n [lay::migd_x $x] [expr {[lindex $migd_f 1] + $y}]
+}
+
+proc lay::migd_stack {a b x y} {
+  variable migd_f
+  lay::stack $a $b [lay::migd_x $x] [expr {[lindex $migd_f 1] + $y}]
+}
+
+proc lay::migd_tie {x1 y1 x2 y2} {
+  variable migd_f
+  set oy [lindex $migd_f 1]
+  set a [lay::migd_x $x1]
+  set b [lay::migd_x $x2]
+  lay::tie [expr {min($a, $b)}] [expr {$oy + $y1}] [expr {max($a, $b)}] [expr {$oy + $y2}]
+}
+
+# a device at element position (x, y), flipped left to right in the mirrored column
+proc lay::migd_dev {kind name x y args} {
+  variable migd_f
+  variable migd_tw
+  lassign $migd_f ox oy mirror
+  lay::place $kind $name [expr {$ox + $x}] [expr {$oy + $y}] {*}$args
+  if {$mirror} {
+    lassign [lay::outline $name] x1 y1 x2 y2
+    select cell $name
+    move to {*}[lay::abs [expr {$ox + $migd_tw - $x - ($x2 - $x1)}] [expr {$oy + $y}]]
+    sideways
+    select clear
+  }
+}
+
+# MIGD element k: input, gate and bias capacitors C(3k+28..3k+30), the PMOS pair in its own
+# well, follower, sink, the two reset transistors and the transmission gate between the gate
+# node and the input. inky is the element's input track; the left column's input lines cross
+# the right column on the other one.
+proc lay::migd_element {k ox oy mirror inky} {
+  variable migd_track
+  variable migd_left
+  variable migd_right
+  variable migd_tw
+  lay::migd_frame $ox $oy $mirror
+  set c [expr {28 + 3 * $k}]
+  set cin c$c
+  set cgate c[expr {$c + 1}]
+  set cbias c[expr {$c + 2}]
+  set pair m[expr {11 + $k}]_[expr {32 + $k}]
+  set fol m[expr {78 + 2 * $k}]
+  set sink m[expr {79 + 2 * $k}]
+  set rmid m[expr {111 + $k}]
+  set rbias m[expr {119 + $k}]
+  set tgn m[expr {99 + $k}]
+  set tgp m[expr {105 + $k}]
+  set thin {conn_gates 0 viagate 0 viasrc 0 viadrn 0 botc 0}
+
+  # capacitors
+  lay::migd_dev cap_cmim $cbias 0.3 10.9 w 8 l 8
+  lay::migd_dev cap_cmim $cin 10.1 10.9 w 10 l 10
+  lay::migd_dev cap_cmim $cgate 21.9 10.9 w 10 l 10
+
+  # midpoint: top plates of the input and gate capacitors onto the bias capacitor's bottom plate
+  lay::migd_fill m6 20.4 11.7 22.8 21.3
+  lay::migd_fill m6 10.9 8.2 12.7 11.9
+  lay::migd_fill m6 3.4 8.2 12.7 10.0
+  lay::migd_fill m5 3.0 8.0 9.5 10.9
+  lay::topvia [lay::migd_x 5.0] [expr {$oy + 9.1}]
+  lay::migd_cut 4 8.5 8.5
+  lay::migd_vw m4 8.5 4.7 8.5
+  lay::migd_cut 3 8.5 4.7
+
+  # bias: top plate of the bias capacitor
+  lay::migd_fill m6 2.2 18.9 4.0 21.4
+  lay::migd_fill m5 2.2 20.4 3.52 21.02
+  lay::topvia [lay::migd_x 3.2] [expr {$oy + 20.71}]
+  lay::migd_cut 4 2.5 20.71
+  lay::migd_vw m4 2.5 5.3 20.71
+  lay::migd_cut 3 2.5 5.3
+
+  # input plate; the gate plate sits on the column's gate trunk
+  lay::migd_stack 3 5 15.7 $inky
+
+  # follower
+  lay::migd_dev sg13_lv_nmos $fol 0.5 5.9 w 0.15 l 20 {*}$thin
+  foreach {x y} {0.65 2.3 21.09 5.3} {
+    lay::migd_fill m1 [expr {$x - 0.13}] 5.65 [expr {$x + 0.13}] 6.2
+    lay::migd_cut 1 $x 5.75
+    lay::migd_vw m2 $x $y 5.75 0.2
+    lay::migd_cut 2 $x $y
+  }
+  lay::migd_fill m1 9.9 6.38 10.3 7.0
+  lay::migd_cut 1 10.1 6.85
+  lay::migd_vw m2 10.1 4.7 6.85 0.2
+  lay::migd_cut 2 10.1 4.7
+
+  # sink
+  lay::migd_dev sg13_lv_nmos $sink 1.8 7.4 w 0.15 l 2 {*}$thin
+  foreach {x y} {1.95 5.3 4.39 0.5} {
+    lay::migd_fill m1 [expr {$x - 0.13}] 7.15 [expr {$x + 0.13}] 7.7
+    lay::migd_cut 1 $x 7.25
+    lay::migd_vw m2 $x $y 7.25 0.2
+    lay::migd_cut 2 $x $y
+  }
+  lay::migd_fill m1 2.97 7.88 3.37 8.45
+  lay::migd_cut 1 3.17 8.3
+  lay::migd_vw m2 3.17 2.9 8.3 0.2
+  lay::migd_cut 2 3.17 2.9
+
+  # bias reset
+  lay::migd_dev sg13_lv_nmos $rbias 5.4 7.4 w 0.3 l 0.13 topc 1 botc 0 conn_gates 0 viagate 0
+  lay::migd_fill m1 5.4 7.3 5.7 7.835
+  lay::migd_fill m1 5.91 7.3 6.21 7.835
+  lay::migd_vw m2 5.55 5.3 7.75 0.2
+  lay::migd_cut 2 5.55 5.3
+  lay::migd_vw m2 6.06 3.5 7.75 0.2
+  lay::migd_cut 2 6.06 3.5
+  lay::migd_fill m1 5.675 8.02 5.935 8.5
+  lay::migd_cut 1 5.805 8.45
+  lay::migd_hw m2 8.45 5.805 6.9 0.2
+  lay::migd_vw m2 6.9 1.1 8.45 0.2
+  lay::migd_cut 2 6.9 1.1
+
+  # midpoint reset
+  lay::migd_dev sg13_lv_nmos $rmid 7.6 7.4 w 2 l 0.13 topc 1 botc 0
+  lay::migd_vw m2 7.75 4.7 7.8 0.2
+  lay::migd_cut 2 7.75 4.7
+  lay::migd_vw m2 8.26 4.1 7.8 0.2
+  lay::migd_cut 2 8.26 4.1
+  lay::migd_hw m2 9.8 8.005 9.2 0.2
+  lay::migd_vw m2 9.2 1.1 9.8 0.2
+  lay::migd_cut 2 9.2 1.1
+
+  # transmission gate, NMOS
+  lay::migd_dev sg13_lv_nmos $tgn 16.5 7.5 w 1 l 0.13 topc 0 botc 1
+  lay::migd_vw m2 16.65 8.4 $inky 0.2
+  lay::migd_cut 2 16.65 $inky
+  lay::migd_vw m2 17.16 8.4 10.7 0.2
+  lay::migd_cut 2 17.16 10.7
+  lay::migd_vw m2 16.905 1.1 7.65 0.2
+  lay::migd_cut 2 16.905 1.1
+
+  # Transmission gate, PMOS. It keeps both gate contacts (one-sided fails pSD.i); the upper,
+  # unused one is lengthened to the Metal2 minimum area.
+  lay::migd_dev sg13_lv_pmos $tgp 18.0 7.3 w 1 l 0.13 guard 1
+  lay::migd_hw m2 8.85 18.97 18.55 0.2
+  lay::migd_vw m2 18.55 8.85 $inky 0.2
+  lay::migd_cut 2 18.55 $inky
+  lay::migd_hw m2 8.85 19.48 19.95 0.2
+  lay::migd_vw m2 19.95 8.85 10.7 0.2
+  lay::migd_cut 2 19.95 10.7
+  lay::migd_vw m2 19.225 1.7 8.13 0.2
+  lay::migd_cut 2 19.225 1.7
+  lay::migd_fill m2 19.125 9.425 19.325 10.3
+  lay::migd_fill m1 18.2 7.35 18.8 7.84
+  lay::migd_cut 1 18.5 7.5
+  lay::migd_vw m2 18.5 2.3 7.5 0.2
+  lay::migd_cut 2 18.5 2.3
+
+  # PMOS pair in the midpoint well: D0 input, S1 midpoint, D2 gate node
+  lay::migd_dev sg13_lv_pmos $pair 22.3 8.2 w 0.5 l 4 nf 2 guard 1 conn_gates 1 viagate 0
+  lay::migd_vw m2 23.27 9.5 $inky 0.2
+  lay::migd_cut 2 23.27 $inky
+  lay::migd_vw m2 32.03 9.4 10.7 0.2
+  lay::migd_cut 2 32.03 10.7
+  lay::migd_fill m1 27.4 8.3 27.9 8.74
+  lay::migd_cut 1 27.65 8.45
+  lay::migd_vw m2 27.65 4.7 9.5 0.2
+  lay::migd_cut 2 27.65 4.7
+  lay::migd_fill m1 25.2 8.95 25.7 9.5
+  lay::migd_cut 1 25.45 9.3
+  lay::migd_vw m2 25.45 5.3 9.3 0.2
+  lay::migd_cut 2 25.45 5.3
+
+  # gate node, above the reset switches, to the column trunk
+  lay::migd_hw m3 10.7 17.16 32.8
+
+  # tracks from the column trunks; midpoint and bias
+  set ends {vss 4.39 rst_gate 16.905 rst_go 19.225 vdd 18.5 sink 3.17 brep 6.06 ref 8.26}
+  set trunks [expr {$mirror ? $migd_right : $migd_left}]
+  foreach {net y} $migd_track {
+    set xt [expr {$mirror ? $ox + $migd_tw - [dict get $trunks $net] : [dict get $trunks $net] - $ox}]
+    lay::migd_hw m3 $y $xt [dict get $ends $net]
+  }
+  lay::migd_hw m3 4.7 7.75 27.65
+  lay::migd_hw m3 5.3 1.95 25.45
+
+  # substrate tie
+  lay::migd_tie 0.5 0.25 30.0 0.55
+  lay::migd_stack 1 3 1.0 0.4
+}
+# section migd end
+
+# section ta begin
+# Multi-tanh transconductor, its tail and load mirrors, the integrating capacitor and the o reset switch.
+# From the bottom up: the cascoded tail mirror in two tiers, the input triplet row, then the NMOS mirror,
+# the reset switch and the PMOS well. The capacitor sits on Metal5 and TopMetal1 over the tail's left end.
+# Metal3 runs along the rows, Metal4 crosses between them and rises to the exits.
+
+# piece names: m50a ... m50z, m50aa ...
+proc lay::ta_piece {device k} {
+  set letters abcdefghijklmnopqrstuvwxyz
+  if {$k < 26} {
+    return $device[string index $letters $k]
+  }
+  return $device[string index $letters [expr {$k / 26 - 1}]][string index $letters [expr {$k % 26}]]
+}
+
+proc lay::ta_span {xs} {
+  list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# cascoded tail mirror
+proc lay::ta_tail {} {
+  variable ta
+  # Tier 2 is tier 1 mirrored, with ta and tb swapped and the single unit given to id,
+  # so that every output's units share one centroid with the diode's.
+  set tiers {
+    {id ta id tb id tc id ta id tc1 id tb id tc id ta id tb ta}
+    {tb ta id tb id tc id ta id id1 id tb id tc id ta id tb id}
+  }
+  # top device, bottom device, top drain, bottom source, middle node
+  set devices {
+    id {73 50 iset ta_rs ta_id}
+    ta {74 51 ta_sa vss ta_ta}
+    tb {76 53 ta_sb vss ta_tb}
+    tc {75 52 ta_sc vss ta_tc}
+  }
+  foreach device {73 74 75 76 50 51 52 53} {
+    set count($device) 0
+  }
+  set left $ta(tail_left)
+  set right $ta(tail_right)
+  set link $ta(gate_link)
+
+  foreach order $tiers base [list $ta(tier1) $ta(tier2)] {
+    set top_y [expr {$base + 8.98}]
+    set x $left
+    foreach slot $order {
+      set single [string match *1 $slot]
+      set key [string trimright $slot 1]
+      lassign [dict get $devices $key] top bottom drain source middle
+      set nf [expr {$single ? 1 : 2}]
+
+      # top units
+      lay::place sg13_lv_nmos [lay::ta_piece m$top $count($top)] $x $top_y w 4 l 2 nf $nf conn_gates 1 viagate 0
+      incr count($top)
+      if {$single} {
+        set bottoms [list [expr {$x + 0.47}]]
+        set drains [list [expr {$x + 0.15}]]
+      } else {
+        set bottoms [list [expr {$x + 0.59}] [expr {$x + 2.59}]]
+        set drains [list [expr {$x + 0.15}] [expr {$x + 4.91}]]
+      }
+
+      # bottom units
+      foreach bottom_x $bottoms {
+        lay::place_turned sg13_lv_nmos [lay::ta_piece m$bottom $count($bottom)] $bottom_x $base w 1 l 8 conn_gates 1 viagate 0
+        incr count($bottom)
+        lay::fill m1 [expr {$bottom_x + 0.07}] [expr {$base + 0.15}] [expr {$bottom_x + 0.23}] [expr {$base + 9.21}]
+        lay::fill m1 [expr {$bottom_x + 1.51}] [expr {$base + 0.15}] [expr {$bottom_x + 1.67}] [expr {$base + 9.21}]
+        set source_x [expr {$bottom_x + 0.87}]
+        set source_y [expr {$base + [dict get $ta(tracks) $source]}]
+        lay::vwire m2 $source_x [expr {$base + 0.15}] $source_y 0.2
+        lay::cut 2 $source_x $source_y
+      }
+
+      # middle node
+      set middle_x [expr {$x + 2.53}]
+      set middle_y [expr {$base + [dict get $ta(tracks) $middle]}]
+      set far [expr {$single ? $middle_x + 0.1 : [lindex $bottoms 1] + 1.34}]
+      lay::fill m2 [expr {[lindex $bottoms 0] + 0.4}] [expr {$base + 8.43}] $far [expr {$base + 8.63}]
+      lay::vwire m2 $middle_x $middle_y [expr {$top_y + 0.45}] 0.2
+      lay::cut 2 $middle_x $middle_y
+
+      # drains
+      set drain_y [expr {$base + [dict get $ta(tracks) $drain]}]
+      foreach drain_x $drains {
+        lay::vwire m2 $drain_x $drain_y [expr {$top_y + 0.45}] 0.2
+        lay::cut 2 $drain_x $drain_y
+      }
+      set x [expr {$x + $nf * 2.38 + 0.6}]
+    }
+
+    # gate rails to the iset track
+    lay::fill m1 [expr {$link - 0.15}] [expr {$top_y + 0.07}] $right [expr {$top_y + 0.23}]
+    lay::fill m1 [expr {$link - 0.15}] [expr {$top_y + 4.51}] $right [expr {$top_y + 4.67}]
+    lay::fill m1 [expr {$link - 0.15}] [expr {$top_y + 0.07}] [expr {$link + 0.15}] [expr {$top_y + 4.67}]
+    lay::cut 1 $link [expr {$top_y + 0.15}]
+    set iset_y [expr {$base + [dict get $ta(tracks) iset]}]
+    lay::vwire m2 $link $iset_y [expr {$top_y + 0.15}] 0.2
+    lay::cut 2 $link $iset_y
+
+    # tracks
+    foreach {net y} $ta(tracks) {
+      set x1 $left
+      set x2 $right
+      if {$net eq "vss"} {
+        set x1 $ta(line,vss)
+        set x2 $ta(line,vss_right)
+      }
+      if {$net eq "iset"} {
+        set x1 $link
+      }
+      lay::hwire m3 [expr {$base + $y}] $x1 $x2
+    }
+    lay::cut 3 $ta(line,vss) [expr {$base + 0.15}]
+    lay::cut 3 $ta(line,vss_right) [expr {$base + 0.15}]
+  }
+
+  # substrate ties between the tiers
+  set tie_y [expr {$ta(tier1) + 14.1}]
+  lay::tie [expr {$left - 0.2}] [expr {$tie_y - 0.15}] $right [expr {$tie_y + 0.15}]
+  lay::hwire m1 $tie_y $ta(line,vss) $ta(line,vss_right)
+  lay::stack 1 4 $ta(line,vss) $tie_y
+  lay::stack 1 4 $ta(line,vss_right) $tie_y
+
+  # degeneration resistor
+  set resistor_x [expr {$right + 1.3}]
+  set rs_y [expr {$ta(tier1) + [dict get $ta(tracks) ta_rs]}]
+  lay::place rppd r30 $resistor_x [expr {$rs_y - 0.19}] w 1 l 1.5 bar 0 guard 0
+  lay::extblock r30
+  set pad_x [expr {$resistor_x + 0.5}]
+  set vss_y [expr {$rs_y + 1.98}]
+  lay::hwire m3 $rs_y $right $pad_x
+  lay::cut 2 $pad_x $rs_y
+  lay::cut 2 $pad_x $vss_y
+  lay::hwire m3 $vss_y $ta(line,vss_right) $pad_x
+  lay::cut 3 $ta(line,vss_right) $vss_y
+
+  # tier to tier links
+  foreach net {ta_id ta_ta ta_tb ta_tc ta_rs iset} {
+    set x $ta(line,$net)
+    set y1 [expr {$ta(tier1) + [dict get $ta(tracks) $net]}]
+    set y2 [expr {$ta(tier2) + [dict get $ta(tracks) $net]}]
+    lay::vwire m4 $x $y1 $y2
+    lay::cut 3 $x $y1
+    lay::cut 3 $x $y2
+  }
+}
+
+# input triplet, one row
+proc lay::ta_input {} {
+  variable ta
+  set y $ta(row_y)
+  set pitch 1.38
+  # strips per island: S the pair's source, dw and dr the drains
+  set islands {
+    m54a ta_sa {dw S dw S dw S dw S dr}
+    m54b ta_sa {S dw S dw S dw S dw S}
+    m57a ta_sb {S dr S dr S dr S dr S}
+    m57b ta_sb {dw S dr S dr S dr S dr}
+    m58 ta_sc {dw S dr S dw S dr S dw S dr S dw}
+  }
+  set level [dict create ta_sa 1.0 ta_sb 1.0 ta_sc 1.0 dw 2.35 dr 3.7]
+  foreach net {ta_sa ta_sb ta_sc dw dr w ref} {
+    set span($net) {}
+  }
+
+  # dummies, all on vss
+  set dummy_left $ta(row_x)
+  set dummy_right [expr {$ta(row_x) + 1.68 + 0.4 + 4 * (8 * $pitch + 0.7) + 12 * $pitch + 0.7}]
+  foreach name {m54x m58x} x [list $dummy_left $dummy_right] {
+    lay::place sg13_lv_nmos $name $x $y w 4 l 1 nf 1 conn_gates 0 viagate 0
+    lay::fill m1 $x [expr {$y + 0.07}] [expr {$x + 1.68}] [expr {$y + 0.5}]
+  }
+  lay::cut 2 [expr {$dummy_left + 0.15}] [expr {$y + 1.0}]
+  lay::hwire m3 [expr {$y + 1.0}] $ta(line,vss) [expr {$dummy_left + 0.15}]
+  lay::cut 3 $ta(line,vss) [expr {$y + 1.0}]
+  lay::fill m1 $dummy_right [expr {$y - 1.05}] [expr {$dummy_right + 1.68}] [expr {$y + 0.5}]
+
+  # pairs
+  set x [expr {$dummy_left + 1.68 + 0.4}]
+  foreach {name source strips} $islands {
+    set nf [expr {[llength $strips] - 1}]
+    lay::place sg13_lv_nmos $name $x $y w 4 l 1 nf $nf conn_gates 0 viagate 0
+    for {set k 0} {$k <= $nf} {incr k} {
+      set net [lindex $strips $k]
+      if {$net eq "S"} {
+        set net $source
+      }
+      set strip_x [expr {$x + $k * $pitch + 0.15}]
+      lay::cut 2 $strip_x [expr {$y + [dict get $level $net]}]
+      lappend span($net) $strip_x
+    }
+    # each finger's gate follows its drain: w for dw, ref for dr
+    for {set k 0} {$k < $nf} {incr k} {
+      set drain [lindex $strips $k]
+      if {$drain eq "S"} {
+        set drain [lindex $strips [expr {$k + 1}]]
+      }
+      set x1 [expr {$x + $k * $pitch + 0.36}]
+      set x2 [expr {$x + $k * $pitch + 1.32}]
+      if {$drain eq "dw"} {
+        lay::fill m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.23}]
+        lappend span(w) $x1 $x2
+      } else {
+        lay::fill m1 $x1 [expr {$y + 4.51}] $x2 [expr {$y + 5.04}]
+        lappend span(ref) $x1 $x2
+      }
+    }
+    set x [expr {$x + $nf * $pitch + 0.7}]
+  }
+
+  # source, drain and gate lines
+  foreach net {ta_sa ta_sb ta_sc dw dr} {
+    lay::hwire m3 [expr {$y + [dict get $level $net]}] {*}[lay::ta_span $span($net)]
+  }
+  lay::hwire m1 [expr {$y - 0.3}] $ta(line,w) [lindex [lay::ta_span $span(w)] 1]
+  lay::stack 1 4 $ta(line,w) [expr {$y - 0.3}]
+  lay::hwire m1 [expr {$y + 5.04}] {*}[lay::ta_span $span(ref)]
+  lay::stack 1 4 $ta(line,ref) [expr {$y + 5.04}]
+
+  # substrate ties under the row
+  set tie_y [expr {$y - 0.9}]
+  lay::tie [expr {$dummy_left - 0.2}] [expr {$tie_y - 0.15}] [expr {$dummy_right + 1.68}] [expr {$tie_y + 0.15}]
+  lay::hwire m1 $tie_y $ta(line,vss) $dummy_left
+  lay::stack 1 4 $ta(line,vss) $tie_y
+
+  # sources down to the tail
+  foreach net {ta_sa ta_sb ta_sc} {
+    set x $ta(line,$net)
+    set y1 [expr {$ta(tier1) + [dict get $ta(tracks) $net]}]
+    lay::vwire m4 $x $y1 [expr {$y + 1.0}]
+    lay::cut 3 $x $y1
+    lay::cut 3 $x [expr {$ta(tier2) + [dict get $ta(tracks) $net]}]
+    lay::cut 3 $x [expr {$y + 1.0}]
+  }
+  lay::cut 3 $ta(line,ta_dw) [expr {$y + 2.35}]
+  lay::cut 3 $ta(line,ta_dr) [expr {$y + 3.7}]
+}
+
+# NMOS mirror XM68 to XM71 and the reset switch XM72
+proc lay::ta_nmos {} {
+  variable ta
+  set x69 $ta(mirror_x)
+  set x71 [expr {$x69 + 5.82 + 0.6}]
+  set x72 [expr {$x71 + 5.82 + 1.0}]
+  set y $ta(mirror_y)
+  set low_y [expr {$y - 0.3 - 1.74}]
+
+  lay::place sg13_lv_nmos m69 $x69 $y w 4 l 1 nf 4 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m71 $x71 $y w 4 l 1 nf 4 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m68 [expr {$x69 + 0.69}] $low_y w 1 l 4 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m70 [expr {$x71 + 0.69}] $low_y w 1 l 4 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m72 $x72 $y w 4 l 0.5 nf 2 conn_gates 1 viagate 0
+
+  # shared gate
+  lay::fill m1 [expr {$x69 + 0.15}] [expr {$low_y + 1.51}] [expr {$x71 + 5.67}] [expr {$y + 0.23}]
+
+  set source_y [expr {$y + 1.0}]
+  set drain_y [expr {$y + 2.35}]
+  foreach x [list $x69 $x71] {
+    foreach k {0 2 4} {
+      lay::cut 2 [expr {$x + $k * 1.38 + 0.15}] $drain_y
+    }
+    foreach k {1 3} {
+      lay::cut 2 [expr {$x + $k * 1.38 + 0.15}] $source_y
+    }
+    # mirror drain to cascode source
+    set mirror_x [expr {$x + 0.84}]
+    lay::vwire m2 $mirror_x [expr {$low_y + 0.6}] $source_y 0.2
+    lay::cut 2 $mirror_x $source_y
+    lay::hwire m3 $source_y $mirror_x [expr {$x + 3 * 1.38 + 0.15}]
+    lay::cut 2 [expr {$x + 0.69 + 4.53}] $ta(mirror_vss_y)
+  }
+  lay::hwire m3 $ta(mirror_vss_y) $ta(line,vss) [expr {$x71 + 0.69 + 4.53}]
+  lay::cut 3 $ta(line,vss) $ta(mirror_vss_y)
+
+  # ta_nd, diode
+  lay::hwire m3 $drain_y [expr {$x69 + 0.15}] [expr {$x69 + 5.67}]
+  set nd_x $ta(line,ta_nd)
+  lay::fill m1 [expr {$nd_x - 0.15}] [expr {$y + 4.51}] [expr {$nd_x + 0.15}] [expr {$ta(gate_stack_y) + 0.15}]
+  lay::stack 1 4 $nd_x $ta(gate_stack_y)
+  lay::vwire m4 $nd_x $ta(nd_y) $ta(gate_stack_y)
+  lay::cut 3 $nd_x $drain_y
+  lay::cut 3 $nd_x $ta(nd_y)
+
+  # o
+  foreach k {0 2} {
+    lay::cut 2 [expr {$x72 + $k * 0.88 + 0.15}] $drain_y
+  }
+  lay::hwire m3 $drain_y [expr {$x71 + 0.15}] [expr {$x72 + 1.91}]
+  lay::cut 3 $ta(line,o) $drain_y
+
+  # ref
+  lay::cut 2 [expr {$x72 + 1.03}] $source_y
+  lay::hwire m3 $source_y [expr {$x72 + 1.03}] $ta(line,ref)
+  lay::cut 3 $ta(line,ref) $source_y
+
+  # rst_gate
+  set gate_x [expr {$x72 + 1.03}]
+  lay::fill m1 [expr {$gate_x - 0.15}] [expr {$y + 4.51}] [expr {$gate_x + 0.15}] [expr {$ta(gate_stack_y) + 0.15}]
+  lay::stack 1 4 $gate_x $ta(gate_stack_y)
+  set ta(line,rst_gate) $gate_x
+}
+
+# PMOS mirrors in one well, XM98 along the top
+proc lay::ta_pmos {} {
+  variable ta
+  set x0 $ta(well_x)
+  set y0 $ta(well_y)
+  set pair_y [expr {$y0 + 5.04}]
+  set bias_y [expr {$y0 + 10.28}]
+
+  # cascodes 61 63 63 61 and 65 67 67 65: name, drain, source
+  # Islands stand 0.1 um apart: abutted, their pSD would leave a gap under the 0.31 um of pSD.b.
+  set groups {
+    0 {m61a ta_dw pw1 m63a o pw2 m63b o pw2 m61b ta_dw pw1}
+    11.82 {m65a ta_dr pr1 m67a ta_nd pr2 m67b ta_nd pr2 m65b ta_dr pr1}
+  }
+  set cascode_level [dict create pw1 0.8 pr1 0.8 pw2 1.75 pr2 1.75 ta_dw 2.7 ta_dr 2.7 o 3.65 ta_nd 3.65]
+  foreach net {pw1 pw2 pr1 pr2 ta_dw ta_dr o ta_nd} {
+    set span($net) {}
+  }
+  foreach {offset pieces} $groups {
+    set x [expr {$x0 + $offset}]
+    foreach {name drain source} $pieces {
+      lay::place sg13_lv_pmos $name $x $y0 w 4 l 0.5 nf 2 conn_gates 1 viagate 0
+      foreach k {0 1 2} net [list $drain $source $drain] {
+        set strip_x [expr {$x + 0.46 + $k * 0.88}]
+        lay::cut 2 $strip_x [expr {$y0 + [dict get $cascode_level $net]}]
+        lappend span($net) $strip_x
+      }
+      set x [expr {$x + 2.78}]
+    }
+    # gate bars of both rows joined
+    lay::fill m1 [expr {$x0 + $offset + 0.46}] [expr {$y0 + 4.51}] [expr {$x - 0.56}] [expr {$pair_y + 0.23}]
+  }
+  foreach net {pw1 pw2 pr1 pr2 ta_dw ta_dr ta_nd} {
+    lay::hwire m3 [expr {$y0 + [dict get $cascode_level $net]}] {*}[lay::ta_span $span($net)]
+  }
+  lay::hwire m3 [expr {$y0 + 3.65}] $ta(line,o) [lindex [lay::ta_span $span(o)] 1]
+  lay::cut 3 $ta(line,o) [expr {$y0 + 3.65}]
+
+  # mirror pairs, ABBA: 60 62 62 60 and 64 66 66 64
+  set pairs {
+    m60 0.29 {pw1 vdd pw2 vdd pw1}
+    m64 12.11 {pr1 vdd pr2 vdd pr1}
+  }
+  set pair_level [dict create vdd 0.9 pw1 2.35 pr1 2.35 pw2 3.8 pr2 3.8]
+  foreach net {vdd pw1 pw2 pr1 pr2} {
+    set span($net) {}
+  }
+  foreach {name offset strips} $pairs {
+    set x [expr {$x0 + $offset}]
+    lay::place sg13_lv_pmos $name $x $pair_y w 4 l 2 nf 4 conn_gates 1 viagate 0
+    foreach k {0 1 2 3 4} net $strips {
+      set strip_x [expr {$x + 0.46 + $k * 2.38}]
+      lay::cut 2 $strip_x [expr {$pair_y + [dict get $pair_level $net]}]
+      lappend span($net) $strip_x
+    }
+  }
+  foreach net {vdd pw1 pr1} {
+    lay::hwire m3 [expr {$pair_y + [dict get $pair_level $net]}] {*}[lay::ta_span $span($net)]
+  }
+  foreach net {pw2 pr2} {
+    lay::hwire m3 [expr {$pair_y + 3.8}] [expr {$span($net) - 0.8}] [expr {$span($net) + 0.8}]
+  }
+
+  # cascode sources to mirror drains
+  foreach net {pw1 pw2 pr1 pr2} {
+    set x $ta(line,$net)
+    set y1 [expr {$y0 + [dict get $cascode_level $net]}]
+    set y2 [expr {$pair_y + [dict get $pair_level $net]}]
+    lay::vwire m4 $x $y1 $y2
+    lay::cut 3 $x $y1
+    lay::cut 3 $x $y2
+  }
+
+  # diode gates, from the input row
+  set gate_y [expr {$y0 + 4.89}]
+  foreach {net level} {ta_dw 2.35 ta_dr 3.7} {
+    set x $ta(line,$net)
+    lay::vwire m4 $x [expr {$ta(row_y) + $level}] $gate_y
+    lay::cut 3 $x [expr {$y0 + 2.7}]
+    lay::stack 1 4 $x $gate_y
+  }
+
+  # ta_nd to the NMOS mirror
+  set x $ta(line,ta_nd_well)
+  lay::vwire m4 $x $ta(nd_y) [expr {$y0 + 3.65}]
+  lay::cut 3 $x [expr {$y0 + 3.65}]
+  lay::cut 3 $x $ta(nd_y)
+  lay::hwire m3 $ta(nd_y) $ta(line,ta_nd) $x
+
+  # XM98: its gate contact is kept short so that the Metal1 clears the narrow source and drain
+  set x98 [expr {$x0 + 0.74}]
+  lay::place sg13_lv_pmos m98 $x98 $bias_y w 0.15 l 20 polycov 90 viagate 0 viasrc 0 viadrn 0
+  set strip_y [expr {$bias_y + 0.46}]
+  lay::fill m1 [expr {$x98 - 0.2}] [expr {$strip_y - 0.105}] [expr {$x98 + 0.61}] [expr {$strip_y + 0.105}]
+  lay::stack 1 4 [expr {$x98 + 0.46}] $strip_y
+  lay::hwire m1 $strip_y [expr {$x98 + 20.9}] [expr {$x0 + 23.34}] 0.21
+  set gate_x $ta(line,dda_pb)
+  set gate_y [expr {$bias_y + 0.765}]
+  lay::cut 1 $gate_x $gate_y
+  lay::fill m2 [expr {$gate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}]
+  lay::stack 2 4 $gate_x $gate_y
+  set ta(dda_pb_y) $gate_y
+
+  # n-tap ring and well
+  set x1 [expr {$x0 - 0.5}]
+  set y1 [expr {$y0 - 0.5}]
+  set x2 [expr {$x0 + 23.34}]
+  set y2 [expr {$y0 + 11.7}]
+  lay::area $x1 $y1 $x2 $y2
+  sg13g2::guard_ring_draw nsc nsd
+  lay::fill nwell [expr {$x1 - 0.46}] [expr {$y1 - 0.46}] [expr {$x2 + 0.46}] [expr {$y2 + 0.46}]
+  foreach line {vdd vdd_right} {
+    set x $ta(line,$line)
+    lay::cut 3 $x [expr {$pair_y + 0.9}]
+    lay::stack 1 4 $x $y2
+    lay::vwire m4 $x [expr {$pair_y + 0.9}] [expr {$ta(height) - 0.5}]
+  }
+}
+
+# integrating capacitor: top plate w, bottom plate o
+proc lay::ta_cap {} {
+  variable ta
+  set x $ta(cap_x)
+  set y $ta(cap_y)
+  lay::place cap_cmim c30 $x $y w 13.5 l 13.5
+
+  # w: TopMetal1 to the left, down through Metal5
+  set line $ta(line,w)
+  set w_y [expr {$y + 7.35}]
+  lay::fill m6 [expr {$line - 0.82}] [expr {$w_y - 0.82}] [expr {$x + 4.5}] [expr {$w_y + 0.82}]
+  lay::topvia $line $w_y
+  lay::fill m5 [expr {$line - 0.31}] [expr {$w_y - 1.1}] [expr {$line + 0.31}] [expr {$w_y + 0.31}]
+  lay::cut 4 $line [expr {$w_y - 0.8}]
+  set ta(w_y) [expr {$w_y - 0.8}]
+
+  # o: Via4 must keep 0.81 um from the MIM, so it sits on a Metal5 tab above the plate
+  set line $ta(line,o)
+  lay::fill m5 [expr {$line - 0.4}] [expr {$y + 14.5}] [expr {$line + 0.4}] [expr {$y + 15.4}]
+  lay::cut 4 $line [expr {$y + 15.1}]
+  set ta(o_y) [expr {$y + 15.1}]
+}
+
+proc lay::section_ta {} {
+  variable ta
+  array unset ta
+  set ta(height) 52.5
+
+  # tail mirror
+  set ta(tail_left) 5.1
+  set ta(tail_right) [expr {$ta(tail_left) + 18 * 5.06 + 2.68 + 18 * 0.3}]
+  set ta(gate_link) 4.65
+  set ta(tier1) 1.0
+  set ta(tier2) 15.65
+  set ta(tracks) {vss 0.15 ta_rs 0.85 iset 1.55 ta_sa 2.25 ta_sb 2.95 ta_sc 3.65 ta_id 4.35 ta_ta 5.05 ta_tb 5.75 ta_tc 6.45}
+
+  # input row
+  set ta(row_x) 5.1
+  set ta(row_y) 30.7
+
+  # NMOS mirror and switch
+  set ta(mirror_x) 8.0
+  set ta(mirror_y) 38.8
+  set ta(mirror_vss_y) 37.63
+  set ta(nd_y) 36.9
+  set ta(gate_stack_y) 43.9
+
+  # PMOS well
+  set ta(well_x) 41.0
+  set ta(well_y) 38.8
+
+  # capacitor
+  set ta(cap_x) 3.0
+  set ta(cap_y) 13.5
+
+  # Metal4 lines
+  set x0 $ta(well_x)
+  array set ta [list \
+    line,w 2.0 line,vss 4.0 line,vss_right [expr {$ta(tail_right) + 0.7}] \
+    line,ta_id 20.0 line,ta_ta 30.0 line,ta_tb 75.0 line,ta_tc 85.0 line,ta_rs 95.0 line,iset 42.2 \
+    line,ta_sa 24.0 line,ta_sb 36.0 line,ta_sc 66.0 \
+    line,ta_nd 9.5 line,o 16.5 line,ref 25.5 \
+    line,pw1 [expr {$x0 + 2.0}] line,pw2 [expr {$x0 + 5.36}] \
+    line,pr1 [expr {$x0 + 13.72}] line,pr2 [expr {$x0 + 17.08}] \
+    line,ta_dw [expr {$x0 + 8.0}] line,ta_dr [expr {$x0 + 19.72}] line,ta_nd_well [expr {$x0 + 16.0}] \
+    line,vdd [expr {$x0 + 3.5}] line,vdd_right [expr {$x0 + 15.22}] line,dda_pb [expr {$x0 + 11.24}]]
+
+  lay::ta_tail
+  lay::ta_input
+  lay::ta_nmos
+  lay::ta_pmos
+  lay::ta_cap
+
+  # exits
+  set top [expr {$ta(height) - 0.5}]
+  foreach {line net from} [list \
+      w w $ta(w_y) \
+      vss vss [expr {$ta(tier1) + 0.15}] \
+      o o $ta(o_y) \
+      rst_gate rst_gate $ta(gate_stack_y) \
+      ref ref [expr {$ta(row_y) + 5.04}] \
+      iset iset [expr {$ta(tier2) + 1.55}] \
+      vdd vdd {} \
+      dda_pb dda_pb $ta(dda_pb_y) \
+      vdd_right vdd {} \
+      vss_right vss [expr {$ta(tier1) + 0.15}]] {
+    if {$from ne ""} {
+      lay::vwire m4 $ta(line,$line) $from $top
+    }
+    lay::exit $net $ta(line,$line) $top
+  }
+
+  # outline: the resistor's implant edge plus the 1 um clearance
+  return [list [expr {$ta(tail_right) + 3.5}] $ta(height)]
+}
+# section ta end
+
+# section reset begin
+# Channel tracks between the NMOS and PMOS rows, bottom up. Each cap spans the tracks of both its plates.
+proc lay::reset_tracks {} {
+  return {rst_hold rst_gate rst_late vdd vss rst_go rst_ramp rst_n1 rst_p1 rst_n2 rst_p2 rst_pu ib rst dda_pb}
+}
+
+proc lay::reset_track {net} {
+  set index [lsearch [lay::reset_tracks] $net]
+  if {$index < 0} { error "reset: no track for $net" }
+  return [expr {9.2 + 0.8 * $index}]
+}
+
+# an N-well tie strip: nsc with nsd 0.07 um round it and the well 0.43 um past the nsd
+proc lay::reset_welltie {x1 y1 x2 y2} {
+  lay::area $x1 $y1 $x2 $y2
+  paint nsc
+  lay::area [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+  paint nsd
+  lay::area [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+  paint nwell
+  lay::fill m1 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
+}
+
+# One row of single-finger devices. Each entry: name w l drain gate source.
+# NMOS take their channel nets up on Metal2 and vss down to the tie rail; PMOS go down to the
+# channel on Metal4 and up to the vdd rail on Metal2. Gates leave past the device's right edge.
+proc lay::reset_row {kind y0 x0 devices} {
+  set x $x0
+  set rows {}
+  foreach device $devices {
+    lassign $device name w l drain gate source
+    # Narrow devices get their gate contact on the channel side only, and a shorter one where the
+    # gate is long, because the generator puts a full-length gate pad 0.1 um from the S/D metal.
+    if {$kind eq "sg13_lv_nmos"} { set sides {topc 1 botc 0} } else { set sides {topc 0 botc 1} }
+    if {$l >= 2} { lappend sides polycov 50 }
+    lay::place $kind $name $x $y0 w $w l $l nf 1 viagate 0 {*}$sides
+    lassign [lay::outline $name] left bottom right top
+    foreach {label net} [list D $drain S $source] {
+      lassign [lay::term $name $label] xs ys
+      lay::reset_strip $kind $xs $ys $net
+    }
+    lassign [lay::term $name G] xg yg
+    set xj [expr {$right + 0.45}]
+    # a narrow device has its S/D metal 0.12 um from the gate pad, so leave the pad outwards first
+    if {$kind eq "sg13_lv_nmos"} {
+      lay::fill m1 [expr {$xg - 0.15}] $yg [expr {$xg + 0.15}] [expr {$top + 0.6}]
+      lay::fill m1 [expr {$xg - 0.15}] [expr {$top + 0.3}] [expr {$xj + 0.15}] [expr {$top + 0.6}]
+      lay::cut 1 $xj [expr {$top + 0.45}]
+      lay::reset_up m2 $xj [expr {$top + 0.45}] $gate
+    } else {
+      lay::fill m1 [expr {$xg - 0.15}] [expr {$bottom - 0.6}] [expr {$xg + 0.15}] $yg
+      lay::fill m1 [expr {$xg - 0.15}] [expr {$bottom - 0.6}] [expr {$xj + 0.15}] [expr {$bottom - 0.3}]
+      lay::stack 1 4 $xj [expr {$bottom - 0.45}]
+      lay::reset_down $xj [expr {$bottom - 0.45}] $gate
+    }
+    set x [expr {$right + 1.5}]
+  }
+  return $x
+}
+
+proc lay::reset_strip {kind xs ys net} {
+  # S/D metal of a narrow device is under the Metal1 minimum area; grow it away from the gate
+  if {$kind eq "sg13_lv_nmos"} {
+    lay::fill m1 [expr {$xs - 0.15}] [expr {$ys - 0.35}] [expr {$xs + 0.15}] [expr {$ys + 0.1}]
+  } else {
+    lay::fill m1 [expr {$xs - 0.15}] [expr {$ys - 0.1}] [expr {$xs + 0.15}] [expr {$ys + 0.35}]
+  }
+  if {$kind eq "sg13_lv_nmos"} {
+    if {$net eq "vss"} {
+      lay::vwire m2 $xs 1.28 $ys 0.2
+      lay::fill m1 [expr {$xs - 0.2}] 1.08 [expr {$xs + 0.2}] 1.48
+      lay::cut 1 $xs 1.28
+    } else {
+      lay::reset_up m2 $xs $ys $net
+    }
+  } else {
+    if {$net eq "vdd"} {
+      lay::vwire m2 $xs $ys 26.5 0.2
+      lay::cut 1 $xs 26.5
+    } else {
+      lay::fill m2 [expr {$xs - 0.15}] [expr {$ys - 0.25}] [expr {$xs + 0.15}] [expr {$ys + 0.25}]
+      lay::stack 2 4 $xs $ys
+      lay::reset_down $xs $ys $net
+    }
+  }
+}
+
+# Metal2 from an NMOS terminal up to its track
+proc lay::reset_up {layer x y net} {
+  set yt [lay::reset_track $net]
+  lay::vwire m2 $x $y $yt 0.2
+  lay::cut 2 $x $yt
+}
+
+# Metal4 from a PMOS terminal down to its track
+proc lay::reset_down {x y net} {
+  set yt [lay::reset_track $net]
+  lay::vwire m4 $x $yt $y 0.2
+  lay::cut 3 $x $yt
+}
+
+# a MIM cap over the channel: bottom plate down from its Metal5 ring, top plate through a TopMetal1 tab
+proc lay::reset_cap {name size x y top bottom} {
+  lay::place cap_cmim $name $x $y w $size l $size
+  lassign [lay::outline $name] left lower right upper
+  set yb [lay::reset_track $bottom]
+  lay::stack 3 5 [expr {$left + 0.3}] $yb
+  set yt [lay::reset_track $top]
+  lay::fill m6 [expr {$right - 2.5}] [expr {$yt - 0.9}] [expr {$right + 2.4}] [expr {$yt + 0.9}]
+  lay::fill m5 [expr {$right + 1.0}] [expr {$yt - 0.6}] [expr {$right + 2.2}] [expr {$yt + 0.6}]
+  lay::topvia [expr {$right + 1.6}] $yt
+  lay::stack 3 5 [expr {$right + 1.6}] $yt
+  return [expr {$right + 4.5}]
+}
+
+proc lay::section_reset {} {
+  set x0 19.0
+  set nrow {
+    {m30 0.3 1 rst_n1 rst_hold vss}
+    {m31 0.3 1 rst_go rst_hold rst_n1}
+    {m32 0.3 1 rst_n1 rst_go vdd}
+    {m39 0.3 2 rst_gate rst_go vss}
+    {m42 0.3 0.13 rst_ramp rst_gate vss}
+    {m44 0.3 1 rst_n2 rst_ramp vss}
+    {m48 0.3 1 rst_late rst_ramp rst_n2}
+    {m49 0.3 1 rst_n2 rst_late vdd}
+    {m94 0.15 20 rst_n1 ib vss}
+    {m96 0.15 20 rst_n2 ib vss}
+  }
+  set prow {
+    {m46 0.15 20 rst_hold vss rst_pu}
+    {m47 0.15 20 rst_pu vss vdd}
+    {m25 0.3 1 rst_p1 rst_hold vdd}
+    {m27 0.3 1 rst_go rst_hold rst_p1}
+    {m29 0.3 1 rst_p1 rst_go vss}
+    {m95 0.15 20 rst_p1 dda_pb vdd}
+    {m40 0.6 0.13 rst_gate rst_go vdd}
+    {m41 1 4 rst_ramp dda_pb vdd}
+    {m18 0.3 1 rst_p2 rst_ramp vdd}
+    {m19 0.3 1 rst_late rst_ramp rst_p2}
+    {m43 0.3 1 rst_p2 rst_late vss}
+    {m97 0.15 20 rst_p2 dda_pb vdd}
+  }
+
+  # reset input hold, two fingers: drains outside on rst_hold, source rst in the middle
+  lay::place sg13_lv_nmos m45 $x0 2.5 w 4 l 4 nf 2 conn_gates 1 viagate 0
+  lassign [lay::outline m45] left bottom right top
+  lassign [lay::term m45 D0] xd yd
+  lassign [lay::term m45 S1] xs ys
+  lay::reset_up m2 $xd $yd rst_hold
+  lay::reset_up m2 [expr {$xd + 8.76}] $yd rst_hold
+  lay::reset_up m2 $xs $ys rst
+  lassign [lay::term m45 G] xg yg
+  lay::fill m1 $xg [expr {$yg - 0.08}] [expr {$right + 0.6}] [expr {$yg + 0.08}]
+  lay::fill m1 [expr {$right + 0.15}] [expr {$yg - 0.08}] [expr {$right + 0.6}] [expr {$top + 0.6}]
+  lay::cut 1 [expr {$right + 0.45}] [expr {$top + 0.4}]
+  lay::reset_up m2 [expr {$right + 0.45}] [expr {$top + 0.4}] ib
+
+  # rows
+  set nend [lay::reset_row sg13_lv_nmos 2.5 [expr {$right + 1.5}] $nrow]
+  set pend [lay::reset_row sg13_lv_pmos 22.4 $x0 $prow]
+
+  # caps over the channel
+  set x [expr {max($nend, $pend) + 1.0}]
+  set x [lay::reset_cap c9 16 $x 8.7 rst_ramp vss]
+  foreach {name top bottom} {c49 rst_hold vdd c50 rst_go vss c51 rst_gate vdd c52 rst_late vdd} {
+    set x [lay::reset_cap $name 5.8 $x 8.7 $top $bottom]
+  }
+  set width [expr {$x + 1.0}]
+
+  # tracks, rails and well
+  foreach net [lay::reset_tracks] {
+    lay::hwire m3 [lay::reset_track $net] 1.0 [expr {$width - 1.0}] 0.3
+  }
+  lay::tie 1.0 1.2 [expr {$width - 1.0}] 1.36
+  lay::fill m1 1.0 1.08 [expr {$width - 1.0}] 1.48
+  lay::reset_welltie 1.5 26.42 [expr {$pend + 0.5}] 26.58
+  lay::fill nwell 1.0 21.2 [expr {$pend + 1.0}] 27.08
+
+  # rails to their tracks, and the exits
+  set height 30.0
+  set x 1.8
+  foreach net {vss vdd ib rst rst_go rst_gate dda_pb rst_late vss vdd} {
+    set yt [lay::reset_track $net]
+    lay::cut 3 $x $yt
+    lay::vwire m4 $x $yt [expr {$height - 0.5}] 0.3
+    lay::exit $net $x [expr {$height - 0.5}]
+    if {$net eq "vss"} {
+      lay::vwire m2 $x 1.28 $yt 0.2
+      lay::fill m1 [expr {$x - 0.2}] 1.08 [expr {$x + 0.2}] 1.48
+      lay::cut 1 $x 1.28
+      lay::cut 2 $x $yt
+    }
+    if {$net eq "vdd"} {
+      lay::stack 1 4 $x 26.5
+    }
+    set x [expr {$x + 1.6}]
+  }
+  return [list $width $height]
+}
+# section reset end
+
+# The join: sections side by side on y = 0, a channel above them with one Metal3 track a net,
+# and Metal4 from every exit up to its track. The pair gates run lowest, under the vss track,
+# on the short span between the migd and dda sections.
+proc lay::channel_order {} {
+  return {dda_g1 dda_g2 vss vdd yp1 yp2 ref yn1 yn2 fb w o iset ib rst dda_pb rst_gate rst_go rst_late}
+}
+
+proc lay::join {top} {
+  set y [expr {$top + 2.0}]
+  set ports {yp1 yp2 yn1 yn2 fb ref w o iset ib rst vdd vss}
+  set n 0
+  foreach net [lay::channel_order] {
+    set xs {}
+    foreach e $lay::exits {
+      lassign $e name x ye
+      if {$name eq $net} { lappend xs $x }
+    }
+    if {[llength $xs] == 0} { error "join: no section hands over $net" }
+    if {$net in {vdd vss}} { set width 2.0 } else { set width 0.3 }
+    set y [expr {$y + $width / 2.0}]
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    if {$net in $ports} { set left -4.0 }
+    lay::hwire m3 $y $left $right $width
+    foreach e $lay::exits {
+      lassign $e name x ye
+      if {$name ne $net} { continue }
+      lay::vwire m4 $x [expr {$ye + 0.5}] $y 0.6
+      lay::cut 3 $x $y
+    }
+    if {$net in $ports} {
+      lay::pin $net m3 [expr {$left - $width / 2.0}] [expr {$y - $width / 2.0}] [expr {$left + 1.0}] [expr {$y + $width / 2.0}] [incr n]
+    }
+    set y [expr {$y + $width / 2.0 + 0.7}]
+  }
+}
+
+proc lay::write {cell} {
+  foreach c [cellname list allcells] {
+    if {$c ne "(UNNAMED)"} { writeall force $c }
+  }
+  gds write $cell.gds
+}
+
+if {[catch {
+  if {[info exists ::env(DDTA_SECTION)]} {
+    set section $::env(DDTA_SECTION)
+    cellname rename (UNNAMED) ddta_$section
+    load ddta_$section
+    lay::origin 0 0
+    lay::section_$section
+    set n 0
+    set seen {}
+    foreach e $lay::exits {
+      lassign $e net x y
+      lay::origin 0 0
+      lay::pin $net m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] [incr n]
+    }
+    lay::write ddta_$section
+  } else {
+    cellname rename (UNNAMED) ddta
+    load ddta
+    set x 0.0
+    set top 0.0
+    foreach section {reset migd dda ta} {
+      lay::origin $x 0
+      lassign [lay::section_$section] width height
+      set x [expr {$x + $width + 3.0}]
+      set top [expr {max($top, $height)}]
+    }
+    lay::origin 0 0
+    lay::join $top
+    lay::write ddta
+  }
+} err]} {
+  puts stderr "ddta.tcl: $err"
+  exit 1
+}
+quit -noprompt
