@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 FSM_VVP := $(BUILD)/rtl/digshade_cal
 CONFIG := signoff/digshade.toml
 
-.PHONY: all netlists schematics rtl layout rules plot cal sim test unit signoff review crossings clean
+.PHONY: all netlists schematics rtl layout section rules plot cal sim test unit signoff review crossings clean
 
 all: netlists rtl layout
 
@@ -53,6 +53,16 @@ $(LAYOUT)/ddta.gds: layout/ddta.tcl
 $(LAYOUT)/ddta.spice: $(BUILD)/xschem/ddta.spice
 	@mkdir -p $(LAYOUT)
 	grep -v '^C' $< > $@
+
+# one section alone while drawing, with the nets that leave it as ports: make section SECTION=migd
+SECTION ?= dda
+section: $(BUILD)/xschem/ddta.spice
+	@mkdir -p $(LAYOUT)/section
+	rm -f $(LAYOUT)/section/ddta_$(SECTION).gds
+	cd $(LAYOUT)/section && DDTA_SECTION=$(SECTION) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/ddta.tcl) < /dev/null > magic_$(SECTION).log 2>&1 || { tail -20 magic_$(SECTION).log; exit 1; }
+	$(PYTHON) layout/sections.py $< $(SECTION) $(LAYOUT)/section/ddta_$(SECTION).spice
+	signoff run layout/section.toml -D section=$(SECTION) --only drc,lvs
 
 rules: $(LAYOUT)/ddta.gds
 	$(PYTHON) layout/rules.py $<

@@ -541,3 +541,38 @@ A continuation step at 10 GOhm found no operating point
    bench's own operating point is still checked for the fallback, so bench/seed_op.py now keeps the
    last step that converged. All five samples then give 71.4 to 74.3 deg (signoff sim of commit
    58bf1ef).
+
+Layout of the ddta
+------------------
+
+Drawing procedures named like Magic commands
+   The first shared procedures lay::box and lay::port shadowed Magic's box and port inside the lay
+   namespace, so every call from a lay procedure reached ours and stopped with "wrong # args". They are
+   now lay::area and lay::pin, and the script's head says which names must stay free.
+
+Gate pads of narrow devices too close to their drains
+   For 0.15 and 0.3 um fingers the kit's MOS generator puts the gate contact pad 0.10 to 0.145 um from
+   the source and drain Metal1 (M1.b 0.18 um), and that Metal1 is under its minimum area (M1.d). The
+   reset and migd sections contact such gates on one side only, shorten the pad with polycov where the
+   gate is long, leave the pad outwards before turning, and grow the S/D Metal1 away from the gate.
+
+TopVia1 drawn by nothing
+   lay::cut 5 handed the kit's via5 procedure a 0.2 um box. That procedure needs 0.62 um, prints an
+   error and draws nothing, so a stack up to TopMetal1 stopped at Metal5 with no failure in the Magic
+   run (seen while drawing the dda and ta sections). lay::cut 5 now calls lay::topvia with the 0.62 um
+   cut.
+
+Upright NMOS beyond the reach of their tie
+   The compact reset section stands its 0.15/20 um NMOS upright over the tie rail, and their tops lay
+   21.7 um from it. The kit's DRC deck passed the cell, while layout/rules.py, which measures every part
+   of an N+ area, found two LU.b violations. A second tie now caps the two devices.
+
+Capacitors clipped at 30 um
+   cap_cmim clips w and l at 30 um and only prints a message. The dummy ring round the divider array
+   is therefore ten narrow capacitors rather than four long ones.
+
+First floorplan 54,000 um2
+   The first join placed the four sections as first drawn (reset 211 x 30 um, dda 80.6 x 34 um, ta
+   107.8 x 52.5 um, migd 129.5 x 75.9 um) under a channel set by the tallest, and left much of the area
+   above the short sections empty (ddta.area_um2 53,674). The reset, dda and ta sections were redrawn
+   no taller than migd, keeping the matching of each, which gives 30,148 um2.

@@ -1,8 +1,7 @@
 # MI-DDTA layout, drawn with the kit's Magic generators and wired by its own coordinates
 #
-# Run from the output folder (the Makefile uses build/layout):
-#   magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc layout/ddta.tcl < /dev/null
-# DDTA_SECTION=name draws one section alone, with its exits labelled as ports, for its own DRC and LVS.
+# make layout runs it in build/layout. make section SECTION=name sets DDTA_SECTION, which draws one
+# section alone with its exits labelled as ports, for its own DRC and LVS.
 
 namespace eval lay {
   variable ox 0.0
@@ -149,149 +148,245 @@ proc lay::pin {net layer x1 y1 x2 y2 n} {
   select clear
 }
 
+# section dda begin
 proc lay::section_dda {} {
+  set width 42.8
+  set height 59.5
+  set top [expr {$height - 0.5}]
+
+  # lower left corners: input pair row a, dda_pb mirror, XM3
+  set px 6.08
+  set py 46.0
+  set mx 3.6
+  set my 31.2
+  set m3x 22.2
+
   # Metal3 track levels (t) and Metal4 verticals (v) shared by the groups below
-  array set t {d2 2.6 s 3.3 w 3.3 vss 4.1 g7 5.0 pb 7.6 vnr 8.4 w6 10.5 vdd 13.8 a 14.5 x 15.2}
-  array set v {g1 1.6 g2 2.9 vss 4.7 x 10.37 s 11.75 a 13.13 pb 20.5 ib 22.36 vdd 25.3
-               g7 39.5 cx 42.3 vss2 48.6 vdd2 75.6 rst 77.0 w 78.5}
-  set top 33.5
+  array set t {s 3.3 vss 4.1 rst 8.0 d2 9.1 w 9.8 vss2 10.6 g7 11.5 vdd6 13.7 pb 14.1 vnr 14.9 xm6 15.6
+               vdd 30.25 rstjog 52.0}
+  set t(x) [expr {$py - 2.55}]
+  set t(a) [expr {$py - 1.8}]
+  set t(tie) [expr {$py - 1.05}]
+  set t(vddtop) [expr {$py + 3.1}]
+  array set v {vss2 18.8 vnr 12.44 ar 18.7 xr 19.4 pb 20.1 ib 21.86 xc 22.7 wr 23.6 vdd2 28.0
+               g7 39.5 vdd6 40.1 rst 40.7 w 41.3 rstexit 39.5}
+  set v(g1) [expr {$px - 4.48}]
+  set v(g2) [expr {$px - 3.18}]
+  set v(vss) [expr {$px - 1.38}]
+  set v(x) [expr {$px + 4.29}]
+  set v(s) [expr {$px + 5.67}]
+  set v(a) [expr {$px + 7.05}]
+  set v(vdd) [expr {$m3x + 4.3}]
 
-  # band S: ib sinks, output NMOS and class-AB bias
-  lay::place sg13_lv_nmos m8m9 2.5 2.1 w 4 l 4 nf 9 conn_gates 1 viagate 0
-  lay::place sg13_lv_nmos m10 43.0 2.1 w 2 l 4 conn_gates 1 viagate 0
-  lay::place sg13_lv_nmos m7 49.5 2.1 w 2 l 1 nf 7 conn_gates 1 viagate 0
-  lay::place sg13_lv_nmos m22 60.5 2.1 w 2 l 1 conn_gates 1 viagate 0
-  lay::place sg13_lv_nmos m21 63.2 2.1 w 5 l 0.5 nf 2 conn_gates 1 viagate 0
-  # polycov 50 shortens XM20's gate contacts: full width they sit 0.16 um from its S/D pads (M1.b).
-  lay::place sg13_lv_nmos m20 66.3 2.1 w 0.15 l 7.5 polycov 50 viagate 0
-  lay::place sg13_lv_nmos m28 75.1 2.1 w 0.3 l 0.5 viagate 0
-  lay::tie 1.6 1.2 79.0 1.36
-
-  # band M: dda_pb mirror, one row in one well
-  # Drains from the left, one per strip: pb, a, x, x, vnr, a, a, x; sources between them.
-  lay::place sg13_lv_pmos m4m5m11m23 1.2 10.0 w 1 l 4 nf 15 conn_gates 1 viagate 0 guard 1
-  lay::place sg13_lv_pmos m6 71.0 8.2 w 5 l 0.5 nf 4 conn_gates 1 viagate 0 guard 1
-
-  # band T: input pair, XM3, Miller network
-  # Row a is ABBA and row b BAAB in 2-finger units (source, drain, source); A is XM1.
-  foreach {row y} {a 20.5 b 26.8} {
-    lay::place sg13_lv_nmos m1m2$row 6.08 $y w 4 l 1 nf 8 conn_gates 0 viagate 0
-  }
-  foreach {name x y} {m1m2da 4.0 20.5 m1m2db 17.82 20.5 m1m2dc 4.0 26.8 m1m2dd 17.82 26.8} {
-    lay::place sg13_lv_nmos $name $x $y w 4 l 1 viagate 0
-  }
-  lay::place sg13_lv_pmos m3 21.0 21.0 w 2 l 0.5 nf 2 conn_gates 1 viagate 0 guard 1
-  lay::place cap_cmim c7 26.5 17.3 w 14 l 14
-  lay::place cap_cmim c8 44.2 17.3 w 12 l 12
-  for {set i 1} {$i <= 8} {incr i} {
-    lay::place_turned rppd r$i 58.5 [expr {17.3 + 1.5 * ($i - 1)}] w 0.5 l 20 bar 0 guard 0
-    lay::extblock r$i
-  }
-
-  # sinks: strips s vss s vss ib vss s vss s vss, then XM10 (vss, pb)
+  # band 1: ib sinks in one row, strips s vss s vss ib vss s vss s vss
+  lay::place sg13_lv_nmos m8m9 2.0 2.1 w 4 l 4 nf 9 conn_gates 1 viagate 0
+  lay::tie 1.15 1.2 41.6 1.36
   set sx {}
-  for {set k 0} {$k <= 9} {incr k} { lappend sx [expr {2.65 + 4.38 * $k}] }
-  lay::fill m1 42.0 2.17 43.5 2.33
-  lay::fill m1 20.02 2.17 20.32 2.6
+  for {set k 0} {$k <= 9} {incr k} { lappend sx [expr {2.15 + 4.38 * $k}] }
   foreach k {0 2 6 8} { lay::cut 2 [lindex $sx $k] $t(s) }
   foreach k {1 3 5 7 9} { lay::cut 2 [lindex $sx $k] $t(vss) }
-  lay::cut 2 43.15 $t(vss)
-  lay::hwire m3 $t(s) 2.65 37.69
-  lay::hwire m3 $t(vss) 1.8 60.65
-  lay::stack 1 3 1.8 $t(vss)
-  lay::vwire m1 1.8 1.28 $t(vss)
+  lay::hwire m3 $t(s) [lindex $sx 0] [lindex $sx 8]
+  lay::hwire m3 $t(vss) 1.3 [lindex $sx 9]
+  lay::vwire m1 1.3 1.28 $t(vss)
+  lay::stack 1 3 1.3 $t(vss)
+  lay::cut 3 $v(vss) $t(vss)
+
+  # XM9 diode: its drain strip onto the bottom gate bar
+  lay::fill m1 19.52 2.17 19.82 2.6
+
+  # ib: up the middle, and over to XM10's gate
   lay::stack 1 4 $v(ib) 6.69
   lay::vwire m4 $v(ib) 6.69 $top
+  lay::cut 1 4.34 6.69
+  lay::vwire m2 4.34 6.69 8.75 0.2
+  lay::cut 1 4.34 8.75
 
-  # output NMOS XM7: strips vss and w in turn, gate g7
-  foreach k {0 2 4 6} { lay::cut 2 [expr {49.65 + 1.38 * $k}] $t(vss) }
-  foreach k {1 3 5 7} { lay::cut 2 [expr {49.65 + 1.38 * $k}] $t(w) }
-  lay::hwire m3 $t(w) 51.03 $v(w)
-  lay::cut 2 60.65 $t(vss)
-  lay::stack 1 4 $v(vss2) $t(vss)
-  lay::vwire m1 $v(vss2) 1.28 $t(vss)
-  lay::vwire m4 $v(vss2) $t(vss) $top
-  lay::cut 1 54.48 4.69
-  lay::fill m2 54.33 4.545 54.63 5.145
-  lay::cut 2 54.48 $t(g7)
-  lay::hwire m3 $t(g7) $v(g7) 74.8
+  # band 2: pb sink, output stage and class-AB bias
+  lay::place sg13_lv_nmos m10 1.3 8.6 w 2 l 4 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m7 7.0 8.6 w 2 l 1 nf 7 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m22 18.0 8.6 w 2 l 1 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m21 20.7 8.6 w 5 l 0.5 nf 2 conn_gates 1 viagate 0
+  # polycov 50 shortens XM20's gate contacts: full width they sit 0.16 um from its S/D pads (M1.b).
+  lay::place sg13_lv_nmos m20 23.8 8.6 w 0.15 l 7.5 polycov 50 viagate 0
+  lay::place sg13_lv_nmos m28 32.6 8.6 w 0.3 l 0.5 viagate 0
+  lay::place sg13_lv_pmos m6 35.5 8.1 w 5 l 0.5 nf 4 conn_gates 1 viagate 0 guard 1
+
+  # XM10: source vss, drain pb
+  lay::cut 2 1.45 $t(vss2)
+  lay::vwire m2 5.83 10.8 $t(pb) 0.2
+  lay::cut 2 5.83 $t(pb)
+  lay::hwire m3 $t(pb) 5.83 $v(pb)
+  lay::cut 3 $v(pb) $t(pb)
+
+  # XM7: strips vss and w in turn, gate g7
+  foreach k {0 2 4 6} { lay::cut 2 [expr {7.15 + 1.38 * $k}] $t(vss2) }
+  foreach k {1 3 5 7} { lay::cut 2 [expr {7.15 + 1.38 * $k}] $t(w) }
+  lay::cut 2 18.15 $t(vss2)
+  lay::hwire m3 $t(vss2) 1.45 18.15
+  lay::cut 3 $v(vss) $t(vss2)
+  lay::hwire m3 $t(w) 8.53 $v(w)
+  lay::cut 1 11.98 11.19
+  lay::fill m2 11.83 11.045 12.13 11.645
+  lay::cut 2 11.98 $t(g7)
+  lay::hwire m3 $t(g7) 11.98 $v(g7)
 
   # class-AB bias: XM22 and XM21 diodes, XM20 and XM28 onto g7
-  lay::fill m1 61.88 2.17 62.18 2.6
-  lay::fill m1 64.08 2.17 64.38 2.6
-  lay::fill m1 61.88 3.4 63.5 3.7
-  foreach x {63.35 65.11 66.45 76.13} { lay::cut 2 $x $t(d2) }
-  lay::hwire m3 $t(d2) 63.35 76.13
-  lay::fill m1 65.9 2.45 66.6 2.66
-  lay::fill m2 65.95 2.41 66.55 2.70
-  lay::fill m1 74.24 2.45 75.25 2.66
-  lay::fill m2 74.29 2.47 75.35 2.70
-  lay::cut 1 74.8 2.555
-  lay::vwire m2 74.8 2.555 $t(g7) 0.2
-  lay::cut 2 74.8 $t(g7)
-  lay::fill m1 75.98 2.515 76.6 2.725
-  lay::fill m2 76.03 2.475 76.56 2.765
-  lay::fill m1 75.46 2.91 76.2 3.07
-  lay::fill m1 75.46 2.17 77.15 2.33
-  lay::stack 1 4 $v(rst) 2.25
-  lay::vwire m4 $v(rst) 2.25 $top
-  lay::cut 1 70.42 2.86
-  lay::vwire m2 70.42 2.86 $t(vnr) 0.2
-  lay::cut 2 70.42 $t(vnr)
-  lay::vwire m2 64.23 7.3 $t(vnr) 0.2
-  lay::cut 2 64.23 $t(vnr)
+  lay::fill m1 19.38 8.67 19.68 9.1
+  lay::fill m1 21.58 8.67 21.88 9.1
+  lay::fill m1 19.38 9.9 21.0 10.2
+  foreach x {20.85 22.61 23.95 33.63} { lay::cut 2 $x $t(d2) }
+  lay::hwire m3 $t(d2) 20.85 33.63
+  lay::fill m1 23.4 8.95 24.1 9.16
+  lay::fill m2 23.45 8.91 24.05 9.2
+  lay::fill m1 31.74 8.95 32.75 9.16
+  lay::fill m2 31.79 8.97 32.85 9.2
+  lay::cut 1 32.3 9.055
+  lay::vwire m2 32.3 9.055 $t(g7) 0.2
+  lay::cut 2 32.3 $t(g7)
+  lay::fill m1 33.48 9.015 34.1 9.225
+  lay::fill m2 33.53 8.975 34.06 9.265
+  lay::fill m1 32.96 9.41 33.7 9.57
+  lay::fill m1 32.96 8.67 34.65 8.83
+  lay::cut 1 27.92 9.36
+  lay::vwire m2 27.92 9.36 $t(vnr) 0.2
+  lay::cut 2 27.92 $t(vnr)
+  lay::vwire m2 21.73 13.8 $t(vnr) 0.2
+  lay::cut 2 21.73 $t(vnr)
+  lay::hwire m3 $t(vnr) $v(vnr) 27.92
+  lay::cut 3 $v(vnr) $t(vnr)
+
+  # rst_late: under XM6 to the right edge, then up
+  lay::stack 1 3 34.5 8.75
+  lay::vwire m3 34.5 $t(rst) 8.75
+  lay::hwire m3 $t(rst) 34.5 $v(rst)
+  lay::cut 3 $v(rst) $t(rst)
+  lay::vwire m4 $v(rst) $t(rst) $t(rstjog)
+  lay::cut 3 $v(rst) $t(rstjog)
+  lay::hwire m3 $t(rstjog) $v(rstexit) $v(rst)
+  lay::cut 3 $v(rstexit) $t(rstjog)
+  lay::vwire m4 $v(rstexit) $t(rstjog) $top
+
+  # XM6: sources vdd, drains w, gate x from the top bar
+  foreach k {0 2 4} { lay::cut 2 [expr {36.47 + 0.88 * $k}] $t(vdd6) }
+  foreach k {1 3} { lay::cut 2 [expr {36.47 + 0.88 * $k}] $t(w) }
+  lay::hwire m3 $t(vdd6) 36.47 $v(vdd6)
+  lay::cut 1 37.79 14.37
+  lay::vwire m2 37.79 14.37 $t(xm6) 0.2
+  lay::cut 2 37.79 $t(xm6)
+  lay::hwire m3 $t(xm6) $v(xc) 37.79
+  lay::cut 3 $v(xc) $t(xm6)
+  lay::cut 1 38.67 14.74
+  lay::vwire m2 38.67 $t(vdd6) 14.74 0.2
+  lay::cut 2 38.67 $t(vdd6)
+
+  # right edge: g7 down from XC7, vdd and w up
+  lay::vwire m4 $v(g7) $t(g7) 47.3
+  lay::cut 3 $v(g7) $t(g7)
+  lay::vwire m4 $v(vdd6) $t(vdd6) $t(vddtop)
+  foreach y [list $t(vdd6) $t(vdd) $t(vddtop)] { lay::cut 3 $v(vdd6) $y }
   lay::vwire m4 $v(w) $t(w) $top
   lay::cut 3 $v(w) $t(w)
 
-  # mirror: pb diode and gate, vnr down, drains and sources up to the channel tracks
-  set mx {}
-  for {set k 0} {$k <= 15} {incr k} { lappend mx [expr {2.17 + 4.38 * $k}] }
-  lay::fill m1 2.02 10.75 2.32 11.2
-  lay::cut 1 4.36 10.83
-  lay::vwire m2 4.36 $t(pb) 10.83 0.2
-  lay::cut 2 4.36 $t(pb)
-  lay::cut 2 47.53 $t(pb)
-  lay::vwire m2 47.53 4.3 $t(pb) 0.2
-  lay::hwire m3 $t(pb) 4.36 47.53
-  lay::cut 3 $v(pb) $t(pb)
-  lay::vwire m4 $v(pb) $t(pb) $top
-  lay::vwire m2 [lindex $mx 8] $t(vnr) 11.2 0.2
-  lay::cut 2 [lindex $mx 8] $t(vnr)
-  lay::hwire m3 $t(vnr) [lindex $mx 8] 70.42
-  foreach {net ks} {vdd {1 3 5 7 9 11 13 15} a {2 10 12} x {4 6 14}} {
-    foreach k $ks {
-      lay::vwire m2 [lindex $mx $k] 11.9 $t($net) 0.2
-      lay::cut 2 [lindex $mx $k] $t($net)
+  # zero resistor: eight rppd in series, cz at r1 on top, w at r8 below
+  for {set i 1} {$i <= 8} {incr i} {
+    lay::place_turned rppd r$i 1.3 [expr {16.4 + 1.5 * (8 - $i)}] w 0.5 l 20 bar 0 guard 0
+    lay::extblock r$i
+  }
+  for {set i 1} {$i < 8} {incr i} {
+    set ya [expr {16.65 + 1.5 * (8 - $i)}]
+    set yb [expr {$ya - 1.5}]
+    if {$i % 2} {
+      lay::fill m2 1.38 [expr {$yb - 0.15}] 1.7 [expr {$ya + 0.15}]
+    } else {
+      lay::fill m2 21.76 [expr {$yb - 0.15}] 22.08 [expr {$ya + 0.15}]
     }
   }
-  lay::cut 1 4.36 12.64
-  lay::vwire m2 4.36 12.64 $t(vdd) 0.2
-  lay::cut 2 4.36 $t(vdd)
-  lay::hwire m3 $t(vdd) 4.36 $v(vdd2)
-  lay::hwire m3 $t(a) 10.93 54.73
-  lay::hwire m3 $t(x) $v(x) 73.29
-  lay::cut 3 $v(vdd) $t(vdd)
-  lay::vwire m4 $v(vdd) $t(vdd) $top
-  lay::cut 3 $v(vdd2) $t(vdd)
-  lay::vwire m4 $v(vdd2) $t(vdd) $top
+  lay::fill m2 21.76 27.0 23.75 27.3
+  lay::stack 2 5 $v(wr) 27.15
+  lay::fill m5 23.3 26.75 24.6 27.55
+  lay::fill m2 21.76 16.5 23.75 16.8
+  lay::stack 2 4 $v(wr) 16.65
+  lay::vwire m4 $v(wr) $t(w) 16.65
+  lay::cut 3 $v(wr) $t(w)
 
-  # XM6: sources vdd, drains w, gate x from the top bar
-  foreach k {0 2 4} { lay::cut 2 [expr {71.97 + 0.88 * $k}] $t(vdd) }
-  foreach k {1 3} { lay::cut 2 [expr {71.97 + 0.88 * $k}] $t(w6) }
-  lay::hwire m3 $t(w6) 72.85 $v(w)
-  lay::cut 3 $v(w) $t(w6)
-  lay::cut 1 73.29 14.47
-  lay::vwire m2 73.29 14.47 $t(x) 0.2
-  lay::cut 2 73.29 $t(x)
-  lay::cut 1 74.17 14.84
-  lay::vwire m2 74.17 $t(vdd) 14.84 0.2
-  lay::cut 2 74.17 $t(vdd)
+  # Miller caps: XC8 below XC7; x joins XC8's top plate and XC7's bottom plate on the left,
+  # and runs under XC8 to XM6's gate
+  # TopMetal1 straps stay 1.64 um wide and 1.64 um from the other plate (TM1.a, TM1.b).
+  lay::place cap_cmim c8 24.3 16.4 w 12 l 12
+  lay::place cap_cmim c7 23.8 30.9 w 14 l 14
+  lay::fill m6 22.0 22.0 25.6 23.64
+  lay::topvia $v(xc) 22.82
+  lay::fill m5 22.3 22.42 23.1 23.22
+  lay::cut 4 $v(xc) 22.82
+  lay::fill m5 22.3 32.0 23.9 33.0
+  lay::cut 4 $v(xc) 32.5
+  lay::vwire m4 $v(xc) $t(xm6) $t(x)
+  lay::cut 3 $v(xc) $t(x)
+  lay::fill m6 36.56 44.8 38.2 48.0
+  lay::topvia 37.38 47.3
+  lay::fill m5 36.98 46.9 39.8 47.7
+  lay::cut 4 $v(g7) 47.3
+
+  # dda_pb mirror: five rows of three fingers in one well, all gates joined
+  # Drains by row from the bottom, inner strip | edge strip: x|a, a|x, vnr|pb, a|x, x|a (common centroid).
+  lay::place sg13_lv_pmos m4m5m11m23 $mx $my w 1 l 4 nf 3 m 5 conn_gates 1 viagate 0 guard 1
+  set strip {}
+  for {set k 0} {$k <= 3} {incr k} { lappend strip [expr {$mx + 0.97 + 4.38 * $k}] }
+  for {set r 0} {$r < 4} {incr r} {
+    lay::fill m1 [lindex $strip 0] [expr {$my + 2.19 + 1.92 * $r}] [lindex $strip 3] [expr {$my + 2.83 + 1.92 * $r}]
+  }
+  lay::fill m1 [expr {$mx + 0.38}] [expr {$my + 1.12}] [lindex $strip 0] [expr {$my + 1.98}]
+  foreach k {0 2} {
+    lay::vwire m2 [lindex $strip $k] $t(vdd) [expr {$my + 9.23}] 0.2
+    lay::cut 2 [lindex $strip $k] $t(vdd)
+  }
+  lay::hwire m3 $t(vdd) [lindex $strip 0] $v(vdd6)
+  set r 0
+  foreach {inner edge} {x ar a xr vnr pb a xr x ar} {
+    set y [expr {$my + 1.55 + 1.92 * $r}]
+    foreach {k net} [list 1 $inner 3 $edge] {
+      lay::cut 2 [lindex $strip $k] $y
+      lay::hwire m3 $y [lindex $strip $k] $v($net)
+      lay::cut 3 $v($net) $y
+    }
+    incr r
+  }
+
+  # XM11 diode: the pb strip onto the gate plate below it
+  set gate [expr {$mx + 11.92}]
+  set y [expr {$my + 5.39}]
+  lay::hwire m3 $y $gate [lindex $strip 3]
+  lay::cut 2 $gate $y
+  lay::vwire m2 $gate [expr {$my + 4.43}] $y 0.2
+  lay::cut 1 $gate [expr {$my + 4.43}]
+
+  # mirror outputs: a and x on both sides of the array, joined above it
+  lay::vwire m4 $v(x) [expr {$my + 1.55}] [expr {$py + 9.85}]
+  lay::vwire m4 $v(a) [expr {$my + 3.47}] [expr {$py + 7.5}]
+  lay::vwire m4 $v(vnr) $t(vnr) [expr {$my + 5.39}]
+  lay::vwire m4 $v(ar) [expr {$my + 1.55}] $t(a)
+  lay::vwire m4 $v(xr) [expr {$my + 3.47}] $t(x)
+  lay::vwire m4 $v(pb) $t(pb) $top
+  lay::vwire m4 $v(s) $t(s) [expr {$py + 8.67}]
+  lay::cut 3 $v(s) $t(s)
+  foreach net {x xr} { lay::cut 3 $v($net) $t(x) }
+  foreach net {a ar} { lay::cut 3 $v($net) $t(a) }
+  lay::hwire m3 $t(x) $v(x) $v(xc)
+  lay::hwire m3 $t(a) $v(a) [expr {$m3x + 1.41}]
 
   # input pair: g1 on the bottom pads, g2 on the top pads of each row
+  # Row a is ABBA and row b BAAB in 2-finger units (source, drain, source); A is XM1.
   # g2's vertical runs down to the g1 bar level so that both gate wires have the same length.
+  foreach {row dy} {a 0 b 6.3} {
+    lay::place sg13_lv_nmos m1m2$row $px [expr {$py + $dy}] w 4 l 1 nf 8 conn_gates 0 viagate 0
+  }
+  foreach {name dx dy} {m1m2da -2.08 0 m1m2db 11.74 0 m1m2dc -2.08 6.3 m1m2dd 11.74 6.3} {
+    lay::place sg13_lv_nmos $name [expr {$px + $dx}] [expr {$py + $dy}] w 4 l 1 viagate 0
+  }
   set fx {}
-  for {set j 0} {$j < 8} {incr j} { lappend fx [expr {6.92 + 1.38 * $j}] }
-  foreach {y1 g1f g2f} {20.5 {0 1 6 7} {2 3 4 5} 26.8 {2 3 4 5} {0 1 6 7}} {
+  for {set j 0} {$j < 8} {incr j} { lappend fx [expr {$px + 0.84 + 1.38 * $j}] }
+  foreach {dy g1f g2f} {0 {0 1 6 7} {2 3 4 5} 6.3 {2 3 4 5} {0 1 6 7}} {
+    set y1 [expr {$py + $dy}]
     foreach j $g1f {
       lay::fill m1 [expr {[lindex $fx $j] - 0.15}] [expr {$y1 - 0.4}] [expr {[lindex $fx $j] + 0.15}] [expr {$y1 + 0.2}]
     }
@@ -304,95 +399,64 @@ proc lay::section_dda {} {
     lay::cut 1 $v(g2) [expr {$y1 + 5.14}]
 
     # dummies and ties, all on vss
-    lay::tie 3.4 [expr {$y1 + 0.12}] 3.56 [expr {$y1 + 4.62}]
-    lay::tie 19.94 [expr {$y1 + 0.12}] 20.1 [expr {$y1 + 4.62}]
-    lay::fill m1 3.4 [expr {$y1 + 0.07}] 4.4 [expr {$y1 + 0.23}]
-    lay::fill m1 3.4 [expr {$y1 + 2.2}] 5.68 [expr {$y1 + 2.5}]
-    lay::fill m1 19.1 [expr {$y1 + 0.07}] 20.1 [expr {$y1 + 0.23}]
-    lay::fill m1 17.82 [expr {$y1 + 2.2}] 20.1 [expr {$y1 + 2.5}]
+    lay::tie [expr {$px - 2.68}] [expr {$y1 + 0.12}] [expr {$px - 2.52}] [expr {$y1 + 4.62}]
+    lay::tie [expr {$px + 13.86}] [expr {$y1 + 0.12}] [expr {$px + 14.02}] [expr {$y1 + 4.62}]
+    lay::fill m1 [expr {$px - 2.68}] [expr {$y1 + 0.07}] [expr {$px - 1.68}] [expr {$y1 + 0.23}]
+    lay::fill m1 [expr {$px - 2.68}] [expr {$y1 + 2.2}] [expr {$px - 0.4}] [expr {$y1 + 2.5}]
+    lay::fill m1 [expr {$px + 13.02}] [expr {$y1 + 0.07}] [expr {$px + 14.02}] [expr {$y1 + 0.23}]
+    lay::fill m1 [expr {$px + 11.74}] [expr {$y1 + 2.2}] [expr {$px + 14.02}] [expr {$y1 + 2.5}]
     lay::stack 1 4 $v(vss) [expr {$y1 + 2.35}]
   }
-  lay::vwire m2 $v(g1) 20.1 $top
-  lay::vwire m2 $v(g2) 20.1 $top
+  lay::vwire m2 $v(g1) [expr {$py - 0.4}] $top
+  lay::vwire m2 $v(g2) [expr {$py - 0.4}] $top
   lay::stack 2 4 $v(g1) $top
   lay::stack 2 4 $v(g2) $top
   lay::vwire m4 $v(vss) $t(vss) $top
-  lay::cut 3 $v(vss) $t(vss)
-  # The right ties return to vss below row a, clear of g1's bar.
-  lay::fill m1 19.94 19.3 20.1 31.47
-  lay::stack 1 3 20.02 19.45
-  lay::hwire m3 19.45 $v(vss) 20.02
-  lay::cut 3 $v(vss) 19.45
+  lay::cut 3 $v(vss) $t(vss2)
+  # The right ties return to vss below row a, clear of g1's bar; vss's second exit rises from there.
+  lay::fill m1 [expr {$px + 13.86}] [expr {$py - 1.2}] [expr {$px + 14.02}] [expr {$py + 10.97}]
+  lay::stack 1 3 [expr {$px + 13.94}] $t(tie)
+  lay::hwire m3 $t(tie) $v(vss) [expr {$px + 13.94}]
+  lay::cut 3 $v(vss) $t(tie)
+  lay::cut 3 $v(vss2) $t(tie)
+  lay::vwire m4 $v(vss2) $t(tie) $top
 
   # pair drains: x, s, a tracks in row a and a, s, x in row b
-  set px {}
-  for {set k 0} {$k <= 8} {incr k} { lappend px [expr {6.23 + 1.38 * $k}] }
-  foreach {y ks} {21.7 {1 7} 24.05 {3 5} 28.0 {1 7} 30.35 {3 5} 22.87 {0 2 4 6 8} 29.17 {0 2 4 6 8}} {
-    foreach k $ks { lay::cut 2 [lindex $px $k] $y }
+  set pair_strip {}
+  for {set k 0} {$k <= 8} {incr k} { lappend pair_strip [expr {$px + 0.15 + 1.38 * $k}] }
+  foreach {dy ks} {1.2 {1 7} 3.55 {3 5} 7.5 {1 7} 9.85 {3 5} 2.37 {0 2 4 6 8} 8.67 {0 2 4 6 8}} {
+    foreach k $ks { lay::cut 2 [lindex $pair_strip $k] [expr {$py + $dy}] }
   }
-  lay::hwire m3 21.7 [lindex $px 1] [lindex $px 7]
-  lay::hwire m3 24.05 [lindex $px 3] [lindex $px 5]
-  lay::hwire m3 28.0 [lindex $px 1] [lindex $px 7]
-  lay::hwire m3 30.35 [lindex $px 3] [lindex $px 5]
-  lay::hwire m3 22.87 [lindex $px 0] 23.73
-  lay::hwire m3 29.17 [lindex $px 0] [lindex $px 8]
-  foreach {net ys} {x {21.7 30.35} s {22.87 29.17} a {24.05 28.0}} {
-    foreach y $ys { lay::cut 3 $v($net) $y }
-    lay::cut 3 $v($net) $t($net)
+  lay::hwire m3 [expr {$py + 1.2}] [lindex $pair_strip 1] [lindex $pair_strip 7]
+  lay::hwire m3 [expr {$py + 3.55}] [lindex $pair_strip 3] [lindex $pair_strip 5]
+  lay::hwire m3 [expr {$py + 7.5}] [lindex $pair_strip 1] [lindex $pair_strip 7]
+  lay::hwire m3 [expr {$py + 9.85}] [lindex $pair_strip 3] [lindex $pair_strip 5]
+  lay::hwire m3 [expr {$py + 2.37}] [lindex $pair_strip 0] [expr {$m3x + 2.73}]
+  lay::hwire m3 [expr {$py + 8.67}] [lindex $pair_strip 0] [lindex $pair_strip 8]
+  foreach {net dys} {x {1.2 9.85} s {2.37 8.67} a {3.55 7.5}} {
+    foreach dy $dys { lay::cut 3 $v($net) [expr {$py + $dy}] }
   }
-  lay::vwire m4 $v(x) $t(x) 30.35
-  lay::vwire m4 $v(s) $t(s) 29.17
-  lay::vwire m4 $v(a) $t(a) 28.0
 
   # XM3: drains s, source and ring vdd, gate a
-  lay::cut 2 21.97 22.87
-  lay::cut 2 23.73 22.87
-  lay::cut 2 22.85 23.6
-  lay::hwire m3 23.6 22.85 $v(vdd)
-  lay::fill m1 24.16 23.45 25.45 23.75
-  lay::stack 1 4 $v(vdd) 23.6
-  lay::cut 1 22.41 21.83
-  lay::vwire m2 22.41 $t(a) 21.83 0.2
-  lay::cut 2 22.41 $t(a)
-
-  # Miller caps: g7 onto XC7's top plate, x between XC7's bottom and XC8's top plates
-  # TopMetal1 straps stay 1.64 um wide and 1.64 um from the other plate (TM1.a, TM1.b).
-  lay::vwire m4 $v(g7) $t(g7) 16.2
-  lay::cut 3 $v(g7) $t(g7)
-  lay::fill m5 39.1 15.8 39.9 16.6
-  lay::cut 4 $v(g7) 16.2
-  lay::topvia $v(g7) 16.2
-  lay::fill m6 38.68 15.57 40.32 18.5
-  lay::fill m5 41.6 18.0 43.71 19.0
-  lay::topvia 43.4 18.5
-  lay::fill m6 42.77 17.6 47.0 19.8
-  lay::cut 4 $v(cx) 18.5
-  lay::vwire m4 $v(cx) $t(x) 18.5
-  lay::cut 3 $v(cx) $t(x)
-
-  # zero resistor: cz from XC8's bottom plate, eight rppd in series, w from r8
-  lay::fill m5 57.3 17.3 58.15 17.85
-  lay::stack 2 5 57.9 17.55
-  lay::fill m2 57.75 17.4 58.9 17.7
-  for {set i 1} {$i < 8} {incr i} {
-    set ya [expr {17.55 + 1.5 * ($i - 1)}]
-    set yb [expr {$ya + 1.5}]
-    if {$i % 2} {
-      lay::fill m2 78.96 [expr {$ya - 0.15}] 79.28 [expr {$yb + 0.15}]
-    } else {
-      lay::fill m2 58.58 [expr {$ya - 0.15}] 58.9 [expr {$yb + 0.15}]
-    }
-  }
-  lay::cut 2 58.74 28.05
-  lay::fill m2 58.55 27.87 59.1 28.23
-  lay::hwire m3 28.05 58.74 $v(w)
-  lay::cut 3 $v(w) 28.05
+  lay::place sg13_lv_pmos m3 $m3x [expr {$py + 0.5}] w 2 l 0.5 nf 2 conn_gates 1 viagate 0 guard 1
+  lay::cut 2 [expr {$m3x + 0.97}] [expr {$py + 2.37}]
+  lay::cut 2 [expr {$m3x + 2.73}] [expr {$py + 2.37}]
+  lay::cut 2 [expr {$m3x + 1.85}] $t(vddtop)
+  lay::hwire m3 $t(vddtop) [expr {$m3x + 1.85}] $v(vdd6)
+  lay::fill m1 [expr {$m3x + 3.16}] [expr {$t(vddtop) - 0.15}] [expr {$m3x + 4.45}] [expr {$t(vddtop) + 0.15}]
+  lay::stack 1 4 $v(vdd) $t(vddtop)
+  lay::vwire m4 $v(vdd) $t(vddtop) $top
+  lay::cut 3 $v(vdd2) $t(vddtop)
+  lay::vwire m4 $v(vdd2) $t(vddtop) $top
+  lay::cut 1 [expr {$m3x + 1.41}] [expr {$py + 1.33}]
+  lay::vwire m2 [expr {$m3x + 1.41}] $t(a) [expr {$py + 1.33}] 0.2
+  lay::cut 2 [expr {$m3x + 1.41}] $t(a)
 
   # exits
-  foreach {net key} {dda_g1 g1 dda_g2 g2 vss vss dda_pb pb ib ib vdd vdd vss vss2 vdd vdd2 rst_late rst w w} {
+  foreach {net key} {dda_g1 g1 dda_g2 g2 vss vss vss vss2 dda_pb pb ib ib vdd vdd vdd vdd2 rst_late rstexit w w} {
     lay::exit $net $v($key) $top
   }
-  return {80.6 34.0}
+  return [list $width $height]
 }
 
 # section dda end
@@ -824,31 +888,23 @@ proc lay::migd_element {k ox oy mirror inky} {
   # input plate; the gate plate sits on the column's gate trunk
   lay::migd_stack 3 5 15.7 $inky
 
-  # follower
-  lay::migd_dev sg13_lv_nmos $fol 0.5 5.9 w 0.15 l 20 {*}$thin
-  foreach {x y} {0.65 2.3 21.09 5.3} {
-    lay::migd_fill m1 [expr {$x - 0.13}] 5.65 [expr {$x + 0.13}] 6.2
-    lay::migd_cut 1 $x 5.75
-    lay::migd_vw m2 $x $y 5.75 0.2
-    lay::migd_cut 2 $x $y
+  # follower and sink: each strip and the gate pad drop on Metal2 to their track
+  foreach {device x y l strips pad gate track} [list \
+      $fol 0.5 5.9 20 {0.65 2.3 21.09 5.3} {9.9 6.38 10.3 7.0} {10.1 6.85} 4.7 \
+      $sink 1.8 7.4 2 {1.95 5.3 4.39 0.5} {2.97 7.88 3.37 8.45} {3.17 8.3} 2.9] {
+    lay::migd_dev sg13_lv_nmos $device $x $y w 0.15 l $l {*}$thin
+    foreach {xs ys} $strips {
+      lay::migd_fill m1 [expr {$xs - 0.13}] [expr {$y - 0.25}] [expr {$xs + 0.13}] [expr {$y + 0.3}]
+      lay::migd_cut 1 $xs [expr {$y - 0.15}]
+      lay::migd_vw m2 $xs $ys [expr {$y - 0.15}] 0.2
+      lay::migd_cut 2 $xs $ys
+    }
+    lay::migd_fill m1 {*}$pad
+    lassign $gate xg yg
+    lay::migd_cut 1 $xg $yg
+    lay::migd_vw m2 $xg $track $yg 0.2
+    lay::migd_cut 2 $xg $track
   }
-  lay::migd_fill m1 9.9 6.38 10.3 7.0
-  lay::migd_cut 1 10.1 6.85
-  lay::migd_vw m2 10.1 4.7 6.85 0.2
-  lay::migd_cut 2 10.1 4.7
-
-  # sink
-  lay::migd_dev sg13_lv_nmos $sink 1.8 7.4 w 0.15 l 2 {*}$thin
-  foreach {x y} {1.95 5.3 4.39 0.5} {
-    lay::migd_fill m1 [expr {$x - 0.13}] 7.15 [expr {$x + 0.13}] 7.7
-    lay::migd_cut 1 $x 7.25
-    lay::migd_vw m2 $x $y 7.25 0.2
-    lay::migd_cut 2 $x $y
-  }
-  lay::migd_fill m1 2.97 7.88 3.37 8.45
-  lay::migd_cut 1 3.17 8.3
-  lay::migd_vw m2 3.17 2.9 8.3 0.2
-  lay::migd_cut 2 3.17 2.9
 
   # bias reset
   lay::migd_dev sg13_lv_nmos $rbias 5.4 7.4 w 0.3 l 0.13 topc 1 botc 0 conn_gates 0 viagate 0
@@ -936,7 +992,7 @@ proc lay::migd_element {k ox oy mirror inky} {
 
 # section ta begin
 # Multi-tanh transconductor, its tail and load mirrors, the integrating capacitor and the o reset switch.
-# From the bottom up: the cascoded tail mirror in two tiers, the input triplet row, then the NMOS mirror,
+# From the bottom up: the cascoded tail mirror in three tiers, the input triplet row, then the NMOS mirror,
 # the reset switch and the PMOS well. The capacitor sits on Metal5 and TopMetal1 over the tail's left end.
 # Metal3 runs along the rows, Metal4 crosses between them and rises to the exits.
 
@@ -953,14 +1009,26 @@ proc lay::ta_span {xs} {
   list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
+# outline width of a tier: a double slot is 5.06 um, a single 2.68 um, 0.3 um between slots
+proc lay::ta_tier_width {order} {
+  set width -0.3
+  foreach slot $order {
+    set nf [expr {[string match *1 $slot] ? 1 : 2}]
+    set width [expr {$width + $nf * 2.38 + 0.6}]
+  }
+  return $width
+}
+
 # cascoded tail mirror
 proc lay::ta_tail {} {
   variable ta
-  # Tier 2 is tier 1 mirrored, with ta and tb swapped and the single unit given to id,
-  # so that every output's units share one centroid with the diode's.
+  # Every tier alternates the diode's units with the outputs', and the single units of XM73 and
+  # XM75 sit at the centre. The outer tiers hold the same units, so all centroids sit on the
+  # middle tier; across the width they stay within 0.4 um of the diode's.
   set tiers {
-    {id ta id tb id tc id ta id tc1 id tb id tc id ta id tb ta}
-    {tb ta id tb id tc id ta id id1 id tb id tc id ta id tb id}
+    {id tc id ta id tb id1 tc id tb id ta id}
+    {ta id tb id ta id1 tc1 id tb id tb id ta}
+    {id tb id ta id tc id1 tb id ta id tc id}
   }
   # top device, bottom device, top drain, bottom source, middle node
   set devices {
@@ -973,12 +1041,14 @@ proc lay::ta_tail {} {
     set count($device) 0
   }
   set left $ta(tail_left)
-  set right $ta(tail_right)
   set link $ta(gate_link)
 
-  foreach order $tiers base [list $ta(tier1) $ta(tier2)] {
+  foreach order $tiers base $ta(tiers) tier {1 2 3} {
     set top_y [expr {$base + 8.98}]
-    set x $left
+    set width [lay::ta_tier_width $order]
+    set x [expr {$left + ($ta(tail_right) - $left - $width) / 2.0}]
+    set right [expr {$x + $width}]
+    set ta(tier_right,$tier) $right
     foreach slot $order {
       set single [string match *1 $slot]
       set key [string trimright $slot 1]
@@ -1052,20 +1122,23 @@ proc lay::ta_tail {} {
   }
 
   # substrate ties between the tiers
-  set tie_y [expr {$ta(tier1) + 14.1}]
-  lay::tie [expr {$left - 0.2}] [expr {$tie_y - 0.15}] $right [expr {$tie_y + 0.15}]
-  lay::hwire m1 $tie_y $ta(line,vss) $ta(line,vss_right)
-  lay::stack 1 4 $ta(line,vss) $tie_y
-  lay::stack 1 4 $ta(line,vss_right) $tie_y
+  foreach base [lrange $ta(tiers) 0 end-1] {
+    set tie_y [expr {$base + 14.1}]
+    lay::tie [expr {$left - 0.2}] [expr {$tie_y - 0.15}] $ta(tail_right) [expr {$tie_y + 0.15}]
+    lay::hwire m1 $tie_y $ta(line,vss) $ta(line,vss_right)
+    lay::stack 1 4 $ta(line,vss) $tie_y
+    lay::stack 1 4 $ta(line,vss_right) $tie_y
+  }
 
-  # degeneration resistor
-  set resistor_x [expr {$right + 1.3}]
-  set rs_y [expr {$ta(tier1) + [dict get $ta(tracks) ta_rs]}]
+  # degeneration resistor, right of the narrower middle tier
+  set base [lindex $ta(tiers) 1]
+  set resistor_x [expr {$ta(tier_right,2) + 0.8}]
+  set rs_y [expr {$base + [dict get $ta(tracks) ta_rs]}]
   lay::place rppd r30 $resistor_x [expr {$rs_y - 0.19}] w 1 l 1.5 bar 0 guard 0
   lay::extblock r30
   set pad_x [expr {$resistor_x + 0.5}]
   set vss_y [expr {$rs_y + 1.98}]
-  lay::hwire m3 $rs_y $right $pad_x
+  lay::hwire m3 $rs_y $ta(tier_right,2) $pad_x
   lay::cut 2 $pad_x $rs_y
   lay::cut 2 $pad_x $vss_y
   lay::hwire m3 $vss_y $ta(line,vss_right) $pad_x
@@ -1074,11 +1147,14 @@ proc lay::ta_tail {} {
   # tier to tier links
   foreach net {ta_id ta_ta ta_tb ta_tc ta_rs iset} {
     set x $ta(line,$net)
-    set y1 [expr {$ta(tier1) + [dict get $ta(tracks) $net]}]
-    set y2 [expr {$ta(tier2) + [dict get $ta(tracks) $net]}]
-    lay::vwire m4 $x $y1 $y2
-    lay::cut 3 $x $y1
-    lay::cut 3 $x $y2
+    set ys {}
+    foreach base $ta(tiers) {
+      lappend ys [expr {$base + [dict get $ta(tracks) $net]}]
+    }
+    lay::vwire m4 $x [lindex $ys 0] [lindex $ys end]
+    foreach y $ys {
+      lay::cut 3 $x $y
+    }
   }
 }
 
@@ -1107,6 +1183,7 @@ proc lay::ta_input {} {
     lay::place sg13_lv_nmos $name $x $y w 4 l 1 nf 1 conn_gates 0 viagate 0
     lay::fill m1 $x [expr {$y + 0.07}] [expr {$x + 1.68}] [expr {$y + 0.5}]
   }
+  set ta(row_right) [expr {$dummy_right + 1.68}]
   lay::cut 2 [expr {$dummy_left + 0.15}] [expr {$y + 1.0}]
   lay::hwire m3 [expr {$y + 1.0}] $ta(line,vss) [expr {$dummy_left + 0.15}]
   lay::cut 3 $ta(line,vss) [expr {$y + 1.0}]
@@ -1163,10 +1240,10 @@ proc lay::ta_input {} {
   # sources down to the tail
   foreach net {ta_sa ta_sb ta_sc} {
     set x $ta(line,$net)
-    set y1 [expr {$ta(tier1) + [dict get $ta(tracks) $net]}]
-    lay::vwire m4 $x $y1 [expr {$y + 1.0}]
-    lay::cut 3 $x $y1
-    lay::cut 3 $x [expr {$ta(tier2) + [dict get $ta(tracks) $net]}]
+    lay::vwire m4 $x [expr {[lindex $ta(tiers) 0] + [dict get $ta(tracks) $net]}] [expr {$y + 1.0}]
+    foreach base $ta(tiers) {
+      lay::cut 3 $x [expr {$base + [dict get $ta(tracks) $net]}]
+    }
     lay::cut 3 $x [expr {$y + 1.0}]
   }
   lay::cut 3 $ta(line,ta_dw) [expr {$y + 2.35}]
@@ -1383,30 +1460,29 @@ proc lay::ta_cap {} {
 proc lay::section_ta {} {
   variable ta
   array unset ta
-  set ta(height) 52.5
+  set ta(height) 67.15
 
   # tail mirror
-  set ta(tail_left) 5.1
-  set ta(tail_right) [expr {$ta(tail_left) + 18 * 5.06 + 2.68 + 18 * 0.3}]
-  set ta(gate_link) 4.65
-  set ta(tier1) 1.0
-  set ta(tier2) 15.65
+  set ta(tail_left) 4.5
+  set ta(tail_right) [expr {$ta(tail_left) + 12 * 5.06 + 2.68 + 12 * 0.3}]
+  set ta(gate_link) 4.05
+  set ta(tiers) {1.0 15.65 30.3}
   set ta(tracks) {vss 0.15 ta_rs 0.85 iset 1.55 ta_sa 2.25 ta_sb 2.95 ta_sc 3.65 ta_id 4.35 ta_ta 5.05 ta_tb 5.75 ta_tc 6.45}
 
   # input row
-  set ta(row_x) 5.1
-  set ta(row_y) 30.7
+  set ta(row_x) 4.5
+  set ta(row_y) 45.35
 
   # NMOS mirror and switch
   set ta(mirror_x) 8.0
-  set ta(mirror_y) 38.8
-  set ta(mirror_vss_y) 37.63
-  set ta(nd_y) 36.9
-  set ta(gate_stack_y) 43.9
+  set ta(mirror_y) 53.45
+  set ta(mirror_vss_y) 52.28
+  set ta(nd_y) 51.55
+  set ta(gate_stack_y) 58.55
 
   # PMOS well
   set ta(well_x) 41.0
-  set ta(well_y) 38.8
+  set ta(well_y) 53.45
 
   # capacitor
   set ta(cap_x) 3.0
@@ -1415,8 +1491,8 @@ proc lay::section_ta {} {
   # Metal4 lines
   set x0 $ta(well_x)
   array set ta [list \
-    line,w 2.0 line,vss 4.0 line,vss_right [expr {$ta(tail_right) + 0.7}] \
-    line,ta_id 20.0 line,ta_ta 30.0 line,ta_tb 75.0 line,ta_tc 85.0 line,ta_rs 95.0 line,iset 42.2 \
+    line,w 2.0 line,vss 3.4 line,vss_right [expr {$ta(tail_right) + 0.5}] \
+    line,ta_id 20.0 line,ta_ta 30.0 line,ta_tb 50.0 line,ta_tc 57.0 line,ta_rs 62.0 line,iset 42.2 \
     line,ta_sa 24.0 line,ta_sb 36.0 line,ta_sc 66.0 \
     line,ta_nd 9.5 line,o 16.5 line,ref 25.5 \
     line,pw1 [expr {$x0 + 2.0}] line,pw2 [expr {$x0 + 5.36}] \
@@ -1432,30 +1508,32 @@ proc lay::section_ta {} {
 
   # exits
   set top [expr {$ta(height) - 0.5}]
+  set vss_y [expr {[lindex $ta(tiers) 0] + 0.15}]
   foreach {line net from} [list \
       w w $ta(w_y) \
-      vss vss [expr {$ta(tier1) + 0.15}] \
+      vss vss $vss_y \
       o o $ta(o_y) \
       rst_gate rst_gate $ta(gate_stack_y) \
       ref ref [expr {$ta(row_y) + 5.04}] \
-      iset iset [expr {$ta(tier2) + 1.55}] \
+      iset iset [expr {[lindex $ta(tiers) end] + 1.55}] \
       vdd vdd {} \
       dda_pb dda_pb $ta(dda_pb_y) \
       vdd_right vdd {} \
-      vss_right vss [expr {$ta(tier1) + 0.15}]] {
+      vss_right vss $vss_y] {
     if {$from ne ""} {
       lay::vwire m4 $ta(line,$line) $from $top
     }
     lay::exit $net $ta(line,$line) $top
   }
 
-  # outline: the resistor's implant edge plus the 1 um clearance
-  return [list [expr {$ta(tail_right) + 3.5}] $ta(height)]
+  # outline: the input row's right dummy, the resistor's implant or the last exit, plus the 1 um clearance
+  set right [expr {max($ta(row_right), [lindex [lay::outline r30] 2], $ta(line,vss_right) + 0.5)}]
+  return [list [expr {$right + 1.0}] $ta(height)]
 }
 # section ta end
 
 # section reset begin
-# Channel tracks between the NMOS and PMOS rows, bottom up. Each cap spans the tracks of both its plates.
+# Channel tracks between the NMOS and PMOS rows, bottom up
 proc lay::reset_tracks {} {
   return {rst_hold rst_gate rst_late vdd vss rst_go rst_ramp rst_n1 rst_p1 rst_n2 rst_p2 rst_pu ib rst dda_pb}
 }
@@ -1464,6 +1542,16 @@ proc lay::reset_track {net} {
   set index [lsearch [lay::reset_tracks] $net]
   if {$index < 0} { error "reset: no track for $net" }
   return [expr {9.2 + 0.8 * $index}]
+}
+
+# Exit lines, left to right: Metal4 from each net's track up to the top edge. The caps above the
+# channel land on these lines, so a cap's plates sit over lines of their own nets.
+proc lay::reset_exits {} {
+  return {ib vss vdd rst dda_pb vdd rst_go rst_gate vss rst_late}
+}
+
+proc lay::reset_exit_x {index} {
+  return [expr {1.8 + 1.4 * $index}]
 }
 
 # an N-well tie strip: nsc with nsd 0.07 um round it and the well 0.43 um past the nsd
@@ -1477,12 +1565,11 @@ proc lay::reset_welltie {x1 y1 x2 y2} {
   lay::fill m1 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
 }
 
-# One row of single-finger devices. Each entry: name w l drain gate source.
+# One row of single-finger devices, gap apart. Each entry: name w l drain gate source.
 # NMOS take their channel nets up on Metal2 and vss down to the tie rail; PMOS go down to the
 # channel on Metal4 and up to the vdd rail on Metal2. Gates leave past the device's right edge.
-proc lay::reset_row {kind y0 x0 devices} {
+proc lay::reset_row {kind y0 x0 gap devices} {
   set x $x0
-  set rows {}
   foreach device $devices {
     lassign $device name w l drain gate source
     # Narrow devices get their gate contact on the channel side only, and a shorter one where the
@@ -1509,7 +1596,7 @@ proc lay::reset_row {kind y0 x0 devices} {
       lay::stack 1 4 $xj [expr {$bottom - 0.45}]
       lay::reset_down $xj [expr {$bottom - 0.45}] $gate
     }
-    set x [expr {$right + 1.5}]
+    set x [expr {$right + $gap}]
   }
   return $x
 }
@@ -1555,51 +1642,108 @@ proc lay::reset_down {x y net} {
   lay::cut 3 $x $yt
 }
 
-# a MIM cap over the channel: bottom plate down from its Metal5 ring, top plate through a TopMetal1 tab
-proc lay::reset_cap {name size x y top bottom} {
-  lay::place cap_cmim $name $x $y w $size l $size
+# A 0.15/20 device stood upright across the channel, wired on Metal2 only so that the exit lines
+# pass over it. vss at the bottom goes to the tie rail and its track, vdd at the top to the well tie.
+# The net of the bottom end must have the lower track, since both ends run along the device's axis.
+proc lay::reset_long {kind name x y bottom gate top} {
+  if {$kind eq "sg13_lv_nmos"} { set sides {topc 1 botc 0} } else { set sides {topc 0 botc 1} }
+  lay::place_turned $kind $name $x $y w 0.15 l 20 nf 1 viagate 0 {*}$sides polycov 50
   lassign [lay::outline $name] left lower right upper
-  set yb [lay::reset_track $bottom]
-  lay::stack 3 5 [expr {$left + 0.3}] $yb
-  set yt [lay::reset_track $top]
+  lassign [lay::term $name D] xd yd
+  lassign [lay::term $name S] xs ys
+  if {$yd < $ys} {
+    set ends [list $xd $yd $bottom $xs $ys $top]
+  } else {
+    set ends [list $xs $ys $bottom $xd $yd $top]
+  }
+  foreach {xe ye net} $ends {
+    # turned, the gate pad faces right on an NMOS and left on a PMOS; grow the end metal the other way
+    if {$kind eq "sg13_lv_nmos"} {
+      lay::fill m1 [expr {$xe - 0.35}] [expr {$ye - 0.15}] [expr {$xe + 0.1}] [expr {$ye + 0.15}]
+    } else {
+      lay::fill m1 [expr {$xe - 0.1}] [expr {$ye - 0.15}] [expr {$xe + 0.35}] [expr {$ye + 0.15}]
+    }
+    if {$net eq "vss"} {
+      set yt [lay::reset_track vss]
+      lay::vwire m2 $xe 1.28 $yt 0.2
+      lay::fill m1 [expr {$xe - 0.2}] 1.08 [expr {$xe + 0.2}] 1.48
+      lay::cut 1 $xe 1.28
+      lay::cut 2 $xe $yt
+    } elseif {$net eq "vdd"} {
+      lay::vwire m2 $xe $ye 26.5 0.2
+      lay::cut 1 $xe 26.5
+    } else {
+      lay::reset_up m2 $xe $ye $net
+    }
+  }
+  lassign [lay::term $name G] xg yg
+  if {$kind eq "sg13_lv_nmos"} {
+    set xv [expr {$right + 0.45}]
+    lay::fill m1 $xg [expr {$yg - 0.15}] [expr {$right + 0.6}] [expr {$yg + 0.15}]
+  } else {
+    set xv [expr {$left - 0.45}]
+    lay::fill m1 [expr {$left - 0.6}] [expr {$yg - 0.15}] $xg [expr {$yg + 0.15}]
+  }
+  lay::cut 1 $xv $yg
+  lay::reset_up m2 $xv $yg $gate
+}
+
+# A 5.8 um cap over the exit lines: the bottom plate takes the line at x_bottom through its Metal5
+# ring, the top plate a TopMetal1 tab whose via lands on Metal4 at x_top (outline 7 um, tab 1.6 past it).
+proc lay::reset_cap {name x_top y x_bottom} {
+  lay::place cap_cmim $name [expr {$x_top - 8.6}] $y w 5.8 l 5.8
+  lassign [lay::outline $name] left lower right upper
+  lay::cut 4 $x_bottom [expr {$lower + 0.3}]
+  set yt [expr {($lower + $upper) / 2.0}]
   lay::fill m6 [expr {$right - 2.5}] [expr {$yt - 0.9}] [expr {$right + 2.4}] [expr {$yt + 0.9}]
   lay::fill m5 [expr {$right + 1.0}] [expr {$yt - 0.6}] [expr {$right + 2.2}] [expr {$yt + 0.6}]
-  lay::topvia [expr {$right + 1.6}] $yt
-  lay::stack 3 5 [expr {$right + 1.6}] $yt
-  return [expr {$right + 4.5}]
+  lay::topvia $x_top $yt
+  lay::cut 4 $x_top $yt
+  return $yt
 }
 
 proc lay::section_reset {} {
-  set x0 19.0
+  set gap 1.0
+  set height 59.0
   set nrow {
     {m30 0.3 1 rst_n1 rst_hold vss}
     {m31 0.3 1 rst_go rst_hold rst_n1}
     {m32 0.3 1 rst_n1 rst_go vdd}
     {m39 0.3 2 rst_gate rst_go vss}
-    {m42 0.3 0.13 rst_ramp rst_gate vss}
     {m44 0.3 1 rst_n2 rst_ramp vss}
     {m48 0.3 1 rst_late rst_ramp rst_n2}
     {m49 0.3 1 rst_n2 rst_late vdd}
-    {m94 0.15 20 rst_n1 ib vss}
-    {m96 0.15 20 rst_n2 ib vss}
   }
   set prow {
-    {m46 0.15 20 rst_hold vss rst_pu}
-    {m47 0.15 20 rst_pu vss vdd}
     {m25 0.3 1 rst_p1 rst_hold vdd}
     {m27 0.3 1 rst_go rst_hold rst_p1}
     {m29 0.3 1 rst_p1 rst_go vss}
-    {m95 0.15 20 rst_p1 dda_pb vdd}
     {m40 0.6 0.13 rst_gate rst_go vdd}
     {m41 1 4 rst_ramp dda_pb vdd}
     {m18 0.3 1 rst_p2 rst_ramp vdd}
     {m19 0.3 1 rst_late rst_ramp rst_p2}
     {m43 0.3 1 rst_p2 rst_late vss}
-    {m97 0.15 20 rst_p2 dda_pb vdd}
   }
 
+  # long devices upright under the exit lines: NMOS, then PMOS in the row's well
+  lay::reset_long sg13_lv_nmos m94 1.5 2.5 vss ib rst_n1
+  lay::reset_long sg13_lv_nmos m96 3.5 2.5 vss ib rst_n2
+  set x 7.74
+  foreach {name bottom gate top} {
+    m46 rst_hold vss rst_pu
+    m47 rst_pu vss vdd
+    m95 rst_p1 dda_pb vdd
+    m97 rst_p2 dda_pb vdd
+  } {
+    lay::reset_long sg13_lv_pmos $name $x 2.5 $bottom $gate $top
+    set x [expr {$x + 1.6}]
+  }
+
+  # the smallest NMOS fits between the upright ones and the well
+  lay::reset_row sg13_lv_nmos 2.5 5.2 $gap {{m42 0.3 0.13 rst_ramp rst_gate vss}}
+
   # reset input hold, two fingers: drains outside on rst_hold, source rst in the middle
-  lay::place sg13_lv_nmos m45 $x0 2.5 w 4 l 4 nf 2 conn_gates 1 viagate 0
+  lay::place sg13_lv_nmos m45 14.9 2.5 w 4 l 4 nf 2 conn_gates 1 viagate 0
   lassign [lay::outline m45] left bottom right top
   lassign [lay::term m45 D0] xd yd
   lassign [lay::term m45 S1] xs ys
@@ -1613,16 +1757,10 @@ proc lay::section_reset {} {
   lay::reset_up m2 [expr {$right + 0.45}] [expr {$top + 0.4}] ib
 
   # rows
-  set nend [lay::reset_row sg13_lv_nmos 2.5 [expr {$right + 1.5}] $nrow]
-  set pend [lay::reset_row sg13_lv_pmos 22.4 $x0 $prow]
-
-  # caps over the channel
-  set x [expr {max($nend, $pend) + 1.0}]
-  set x [lay::reset_cap c9 16 $x 8.7 rst_ramp vss]
-  foreach {name top bottom} {c49 rst_hold vdd c50 rst_go vss c51 rst_gate vdd c52 rst_late vdd} {
-    set x [lay::reset_cap $name 5.8 $x 8.7 $top $bottom]
-  }
-  set width [expr {$x + 1.0}]
+  set nend [lay::reset_row sg13_lv_nmos 2.5 [expr {$right + 1.5}] $gap $nrow]
+  set pend [lay::reset_row sg13_lv_pmos 22.4 15.7 $gap $prow]
+  set prow_right [expr {$pend - $gap}]
+  set width [expr {ceil(max($nend, $pend) - $gap + 1.7)}]
 
   # tracks, rails and well
   foreach net [lay::reset_tracks] {
@@ -1630,28 +1768,49 @@ proc lay::section_reset {} {
   }
   lay::tie 1.0 1.2 [expr {$width - 1.0}] 1.36
   lay::fill m1 1.0 1.08 [expr {$width - 1.0}] 1.48
-  lay::reset_welltie 1.5 26.42 [expr {$pend + 0.5}] 26.58
-  lay::fill nwell 1.0 21.2 [expr {$pend + 1.0}] 27.08
+  # The upright NMOS reach 21.7 um above that rail, beyond the 20 um of LU.b; a second tie caps them.
+  lay::tie 1.0 24.0 5.0 24.16
+  lay::stack 1 4 [lay::reset_exit_x 1] 24.08
+  lay::reset_welltie 7.5 26.42 [expr {$prow_right + 0.5}] 26.58
+  # The upright PMOS reach 21 um below that rail, beyond the 20 um of LU.a; a second strip runs up beside them.
+  lay::reset_welltie 13.8 3.0 13.96 26.58
+  lay::fill nwell 7.0 2.2 14.46 27.08
+  lay::fill nwell 7.0 21.2 [expr {$prow_right + 1.0}] 27.08
 
-  # rails to their tracks, and the exits
-  set height 30.0
-  set x 1.8
-  foreach net {vss vdd ib rst rst_go rst_gate dda_pb rst_late vss vdd} {
+  # ramp cap over the channel: bottom plate on a vss line, top plate down a tab below it to Metal4
+  lay::place cap_cmim c9 1.0 8.7 w 16 l 16
+  lassign [lay::outline c9] left lower right upper
+  lay::cut 4 [lay::reset_exit_x 1] [expr {$upper - 0.3}]
+  set xr [expr {([lay::reset_exit_x 4] + [lay::reset_exit_x 5]) / 2.0}]
+  set yr [expr {$lower - 1.8}]
+  lay::fill m6 [expr {$xr - 0.9}] [expr {$yr - 0.9}] [expr {$xr + 0.9}] [expr {$lower + 2.5}]
+  lay::fill m5 [expr {$xr - 0.6}] [expr {$yr - 0.6}] [expr {$xr + 0.6}] [expr {$yr + 0.6}]
+  lay::topvia $xr $yr
+  lay::cut 4 $xr $yr
+  lay::vwire m4 $xr $yr [lay::reset_track rst_ramp] 0.3
+  lay::cut 3 $xr [lay::reset_track rst_ramp]
+
+  # small caps stacked above it, each on the lines of its two nets
+  foreach {name top_line bottom_line y} {c50 6 1 26.9 c51 7 2 34.9 c52 9 5 42.9} {
+    lay::reset_cap $name [lay::reset_exit_x $top_line] $y [lay::reset_exit_x $bottom_line]
+  }
+  # rst_hold has no exit line; its cap drops a Metal4 strap between two lines to the track
+  set xh [expr {([lay::reset_exit_x 6] + [lay::reset_exit_x 7]) / 2.0}]
+  set yh [lay::reset_cap c49 $xh 50.9 [lay::reset_exit_x 2]]
+  lay::vwire m4 $xh $yh [lay::reset_track rst_hold] 0.3
+  lay::cut 3 $xh [lay::reset_track rst_hold]
+
+  # exits, and the vdd rail to its track
+  set index 0
+  foreach net [lay::reset_exits] {
+    set x [lay::reset_exit_x $index]
     set yt [lay::reset_track $net]
     lay::cut 3 $x $yt
     lay::vwire m4 $x $yt [expr {$height - 0.5}] 0.3
     lay::exit $net $x [expr {$height - 0.5}]
-    if {$net eq "vss"} {
-      lay::vwire m2 $x 1.28 $yt 0.2
-      lay::fill m1 [expr {$x - 0.2}] 1.08 [expr {$x + 0.2}] 1.48
-      lay::cut 1 $x 1.28
-      lay::cut 2 $x $yt
-    }
-    if {$net eq "vdd"} {
-      lay::stack 1 4 $x 26.5
-    }
-    set x [expr {$x + 1.6}]
+    incr index
   }
+  lay::stack 1 4 [lay::reset_exit_x 5] 26.5
   return [list $width $height]
 }
 # section reset end

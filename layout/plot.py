@@ -25,7 +25,7 @@ def main(argv):
         view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1200, 400)
+    view.save_image(png, 900, 300)
     return 0
 
 

@@ -81,6 +81,65 @@ run from starved devices, so that no internal node moves more than a few hundred
 of the transient. With sharp self-timed edges ngspice stopped the whole-circuit transient with
 "timestep too small" (Design failures, "Sharp self-timed edges stopped the transient").
 
+## Layout of the MI-DDTA
+
+The MI-DDTA is drawn in Magic by one script, `layout/ddta.tcl`, which places the kit's device
+generators and wires them by its own coordinates. It draws four sections side by side, each in a
+procedure of its own, and joins them under a routing channel along the top edge: every section hands the
+nets that leave it to the channel as Metal4 pads on its top edge, and the channel holds one Metal3 track
+a net. The MIGD gates dda_g1 and dda_g2 take the lowest tracks, under the wide vss track, and only span
+the few microns between the migd and dda sections.
+
+![ddta layout](doc/ddta_layout.png)
+
+The plot is drawn from the GDS by layout/plot.py (`make plot`).
+
+| section | what it holds | outline |
+|---|---|---|
+| reset | the rst hold and Schmitt stages, the ramp and its late stage, their caps; the six 0.15/20 um devices stand upright | 46 x 59 um |
+| migd | divider caps C1 to C6 in a 3 x 2 checkerboard inside a ring of dummies, the six MIGD elements, each pair of halves in its own N-well on its midpoint, the element sink line, the follower copy and the reset switches | 129.5 x 75.9 um |
+| dda | input pair, mirror, sinks, output stage, class-AB bias, Miller network | 42.8 x 59.5 um |
+| ta | input triplet, cascoded tail mirror, PMOS and NMOS mirrors, XC30 over the tail, the o switch | 73.5 x 67.15 um |
+
+The matching that the circuit relies on is drawn as follows. The DDA pair is two rows of 2-finger
+units, ABBA over BAAB, with a dummy finger at each row end and equal-length gate wires. The divider
+caps alternate between the two gates, so that turning the array half a turn maps every dda_g1 cap onto
+a dda_g2 cap, with every gate on the top plate. The dda_pb mirror is one 15-finger device in five rows
+whose drains put XM4 and XM5 on a common centroid. In the TA each input pair is interdigitated on its
+source line with dummies at the row ends, the 37/14/14/9 tail units alternate with the diode's in three
+tiers with XM73 and XM75 at the centre, and the PMOS mirror pairs are interleaved in one well. Every N+
+area outside a well lies within 20 um of a substrate tie.
+
+The cell is 305.3 x 98.75 um, 30,148 um2 (signoff's figure ddta.area_um2). `make layout` writes
+build/layout/ddta.gds, and `make section SECTION=migd` draws and checks one section alone.
+
+signoff/ddta.toml (kind analog) signs the drawn cell off by itself: zero errors in the kit's KLayout
+DRC deck, an LVS match by Magic and netgen (160 devices, 13 ports) against the schematic less its four
+estimated wire-load capacitors, Magic's capacitance extraction, and one row of our own on the extracted
+cell at every corner, the TA's gm at TA1's calibrated ISET of 0.8 uA with w forced and o held at ref.
+layout/rules.py measures two of the kit's rules ourselves on the GDS: every part of an N+ area outside a
+well within 20 um of a substrate tie (LU.b), and the spacing beside wide metal. The planted layout fault
+(tests/faults/reset_tie_dropped.patch) leaves out the substrate tie under the reset section's NMOS row,
+and signoff's fault check finds it as LU.b in the kit's DRC.
+
+| check or row | limit | figure | state |
+|---|---|---|---|
+| DRC, kit deck | 0 | 0 | met |
+| LVS | match | 160 devices, 13 ports | met |
+| ta_gm (own row, extracted) | 4.2 to 7.3 uS | 5.51 (tt), 6.35 (slow_cold), 5.00 uS (fast_hot) | met |
+| layout/rules.py | 0 | LU.b 0, wide-metal spacing 0 | met |
+| layout fault | caught | caught by drc (LU.b) | met |
+
+The ta_gm window is the TA gm that the DAC's codes can still bring back to 250 kHz. The DAC spans 56
+to 119.5 units against the 82.5 units of the typical code, and the MIM caps are 10% high at fast_hot
+and 10% low at slow_cold, which gives 4.2 to 7.3 uS around the typical 5.5 uS. The extracted figures
+agree with the schematic's (5.50, 6.35 and 4.99 uS) within 0.2%.
+
+The extraction gives 2,593 fF of wiring capacitance. Each MIGD gate carries about 90 fF of it (dda_g1
+90.6 fF, dda_g2 89.6 fF), against the 5 fF that the schematic's estimate puts there, so the two gates
+stay matched but lose about 4% of their coupling to the inputs. The benches of the filter still run on
+the schematic ddta; putting the extracted cell into them is the next step.
+
 ## Results
 
 The figures below come from one clean-clone CI run (`.ci/run`) of commit a898f7c (2026-12-25, 21.5
@@ -157,7 +216,8 @@ Icarus Verilog 13 and the IHP SG13G2 kit under `PDK_ROOT`):
     make cal     # calibration at typical: prints f0, the final code and the DONE time
     make test    # what CI runs: build, the project's own tests, `signoff run`, the pending list
 
-`make sim BENCH=filter CORNER=slow_cold` runs one bench at one corner while designing.
+`make sim BENCH=filter CORNER=slow_cold` runs one bench at one corner while designing, `make layout`
+draws the ddta, and `make section SECTION=migd` checks one of its sections alone.
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every bench
 against the specification's locked limits over corners and mismatch. Its last line is the verdict, and
@@ -167,9 +227,10 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: ddta, dac6, adac3, bias, cmp, rstseq |
+| layout/ | the ddta's Magic script, our rule script, the section cutter and the layout plot |
 | netlist/ | shadow_bpf and digshade, hand-written SPICE above the leaf cells |
 | rtl/ | the calibration FSM and its d_cosim view |
 | bench/ | ngspice benches and the measurement scripts they call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement scripts (tests/cases for inputs written here) |
-| doc/ | design review, design failures |
+| tests/ | tests of the measurement scripts and the rule script (tests/cases for inputs written here, tests/faults for planted faults) |
+| doc/ | design review, design failures, the layout plot |
