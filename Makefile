@@ -40,13 +40,13 @@ schematics:
 # the drawn ddta: Magic writes its GDS, and LVS compares it with the schematic less the estimated
 # wire loads (the ideal capacitors), which only stand in for the layout in schematic simulation
 LAYOUT := $(BUILD)/layout
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(LAYOUT)/ddta.gds $(LAYOUT)/ddta.spice
 
 $(LAYOUT)/ddta.gds: layout/ddta.tcl
 	@mkdir -p $(LAYOUT)
 	rm -f $@
-	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ddta.tcl) < /dev/null > magic.log 2>&1 \
+	cd $(LAYOUT) && $(MAGIC) $(abspath layout/ddta.tcl) < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; tail -20 $(LAYOUT)/magic.log; exit 1; }
 
@@ -59,8 +59,8 @@ SECTION ?= dda
 section: $(BUILD)/xschem/ddta.spice
 	@mkdir -p $(LAYOUT)/section
 	rm -f $(LAYOUT)/section/ddta_$(SECTION).gds
-	cd $(LAYOUT)/section && DDTA_SECTION=$(SECTION) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(abspath layout/ddta.tcl) < /dev/null > magic_$(SECTION).log 2>&1 || { tail -20 magic_$(SECTION).log; exit 1; }
+	cd $(LAYOUT)/section && DDTA_SECTION=$(SECTION) $(MAGIC) $(abspath layout/ddta.tcl) < /dev/null \
+	  > magic_$(SECTION).log 2>&1 || { tail -20 magic_$(SECTION).log; exit 1; }
 	$(PYTHON) layout/sections.py $< $(SECTION) $(LAYOUT)/section/ddta_$(SECTION).spice
 	signoff run layout/section.toml -D section=$(SECTION) --only drc,lvs
 

@@ -6,36 +6,68 @@
 namespace eval lay {
   variable ox 0.0
   variable oy 0.0
+  variable mirror 0
+  variable span 0.0
   variable exits {}
 }
 
 # Magic's own commands (box, port, save, exit) must not be shadowed by a name in lay.
-# Coordinates in every section are microns from the section's lower left corner.
-proc lay::origin {x y} {
+# Coordinates in every section are microns from the section's lower left corner. A frame can be
+# mirrored left to right within a span; lay::origin returns the frame it replaces.
+proc lay::origin {x y {flip 0} {width 0.0}} {
   variable ox
   variable oy
+  variable mirror
+  variable span
+  set previous [list $ox $oy $mirror $span]
   set ox $x
   set oy $y
+  set mirror $flip
+  set span $width
+  return $previous
+}
+
+proc lay::absx {x} {
+  variable ox
+  variable mirror
+  variable span
+  if {$mirror} { return [expr {$ox + $span - $x}] }
+  return [expr {$ox + $x}]
+}
+
+proc lay::relx {x} {
+  variable ox
+  variable mirror
+  variable span
+  if {$mirror} { return [expr {$ox + $span - $x}] }
+  return [expr {$x - $ox}]
 }
 
 proc lay::abs {x y} {
-  variable ox
   variable oy
-  return [list [expr {$x + $ox}] [expr {$y + $oy}]]
+  return [list [lay::absx $x] [expr {$y + $oy}]]
 }
 
 proc lay::area {x1 y1 x2 y2} {
-  variable ox
   variable oy
-  box values [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]
+  set a [lay::absx $x1]
+  set b [lay::absx $x2]
+  box values [expr {min($a, $b)}] [expr {$y1 + $oy}] [expr {max($a, $b)}] [expr {$y2 + $oy}]
 }
 
-# a kit device with its outline's lower left at (x, y)
+# A kit device with its outline's lower left at (x, y); in a mirrored frame the device is flipped
+# and (x, y) is the corner that lands on the left.
 proc lay::place {kind name x y args} {
+  variable mirror
   lay::area $x $y $x $y
   magic::gencell sg13g2::$kind $name {*}$args
   select cell $name
   move to {*}[lay::abs $x $y]
+  if {$mirror} {
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[lay::absx $x] - ($x2 - $x1)}] [lindex [lay::abs $x $y] 1]
+    sideways
+  }
   select clear
 }
 
@@ -63,22 +95,22 @@ proc lay::extblock {name} {
 
 # centre of a generator's terminal label, e.g. lay::term m1 D0
 proc lay::term {name label} {
-  variable ox
   variable oy
   box values -99999 -99999 -99999 -99999
   findlabel $name/$label
   lassign [box values] x1 y1 x2 y2
   if {$x1 == -99999} { error "no terminal $name/$label" }
-  return [list [expr {($x1 + $x2) / 2.0 - $ox}] [expr {($y1 + $y2) / 2.0 - $oy}]]
+  return [list [lay::relx [expr {($x1 + $x2) / 2.0}]] [expr {($y1 + $y2) / 2.0 - $oy}]]
 }
 
 proc lay::outline {name} {
-  variable ox
   variable oy
   select cell $name
   lassign [box values] x1 y1 x2 y2
   select clear
-  return [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]]
+  set a [lay::relx $x1]
+  set b [lay::relx $x2]
+  return [list [expr {min($a, $b)}] [expr {$y1 - $oy}] [expr {max($a, $b)}] [expr {$y2 - $oy}]]
 }
 
 proc lay::fill {layer x1 y1 x2 y2} {
@@ -470,7 +502,6 @@ proc lay::section_dda {} {
 # Outline 129.5 x 75.9 um.
 
 namespace eval lay {
-  variable migd_f {0 0 0}
   variable migd_tw 33.4
   variable migd_h 75.9
   # bottom band, one Metal3 line per net
@@ -774,71 +805,6 @@ proc lay::migd_under {} {
 
 # Frame of one element. Its x runs from the column's trunk side inwards, so the right
 # column is drawn as the mirror image of the left one.
-proc lay::migd_frame {ox oy mirror} {
-  variable migd_f
-  set migd_f [list $ox $oy $mirror]
-}
-
-proc lay::migd_x {x} {
-  variable migd_f
-  variable migd_tw
-  lassign $migd_f ox oy mirror
-  if {$mirror} { return [expr {$ox + $migd_tw - $x}] }
-  return [expr {$ox + $x}]
-}
-
-proc lay::migd_fill {layer x1 y1 x2 y2} {
-  variable migd_f
-  set oy [lindex $migd_f 1]
-  set a [lay::migd_x $x1]
-  set b [lay::migd_x $x2]
-  lay::fill $layer [expr {min($a, $b)}] [expr {$oy + $y1}] [expr {max($a, $b)}] [expr {$oy + $y2}]
-}
-
-proc lay::migd_hw {layer y x1 x2 {w 0.3}} {
-  variable migd_f
-  lay::hwire $layer [expr {[lindex $migd_f 1] + $y}] [lay::migd_x $x1] [lay::migd_x $x2] $w
-}
-
-proc lay::migd_vw {layer x y1 y2 {w 0.3}} {
-  variable migd_f
-  set oy [lindex $migd_f 1]
-  lay::vwire $layer [lay::migd_x $x] [expr {$oy + $y1}] [expr {$oy + $y2}] $w
-}
-
-proc lay::migd_cut {n x y} {
-  variable migd_f
-  lay::cut $n [lay::migd_x $x] [expr {[lindex $migd_f 1] + $y}]
-}
-
-proc lay::migd_stack {a b x y} {
-  variable migd_f
-  lay::stack $a $b [lay::migd_x $x] [expr {[lindex $migd_f 1] + $y}]
-}
-
-proc lay::migd_tie {x1 y1 x2 y2} {
-  variable migd_f
-  set oy [lindex $migd_f 1]
-  set a [lay::migd_x $x1]
-  set b [lay::migd_x $x2]
-  lay::tie [expr {min($a, $b)}] [expr {$oy + $y1}] [expr {max($a, $b)}] [expr {$oy + $y2}]
-}
-
-# a device at element position (x, y), flipped left to right in the mirrored column
-proc lay::migd_dev {kind name x y args} {
-  variable migd_f
-  variable migd_tw
-  lassign $migd_f ox oy mirror
-  lay::place $kind $name [expr {$ox + $x}] [expr {$oy + $y}] {*}$args
-  if {$mirror} {
-    lassign [lay::outline $name] x1 y1 x2 y2
-    select cell $name
-    move to {*}[lay::abs [expr {$ox + $migd_tw - $x - ($x2 - $x1)}] [expr {$oy + $y}]]
-    sideways
-    select clear
-  }
-}
-
 # MIGD element k: input, gate and bias capacitors C(3k+28..3k+30), the PMOS pair in its own
 # well, follower, sink, the two reset transistors and the transmission gate between the gate
 # node and the input. inky is the element's input track; the left column's input lines cross
@@ -848,7 +814,7 @@ proc lay::migd_element {k ox oy mirror inky} {
   variable migd_left
   variable migd_right
   variable migd_tw
-  lay::migd_frame $ox $oy $mirror
+  set section [lay::origin [expr {$lay::ox + $ox}] [expr {$lay::oy + $oy}] $mirror $migd_tw]
   set c [expr {28 + 3 * $k}]
   set cin c$c
   set cgate c[expr {$c + 1}]
@@ -863,130 +829,132 @@ proc lay::migd_element {k ox oy mirror inky} {
   set thin {conn_gates 0 viagate 0 viasrc 0 viadrn 0 botc 0}
 
   # capacitors
-  lay::migd_dev cap_cmim $cbias 0.3 10.9 w 8 l 8
-  lay::migd_dev cap_cmim $cin 10.1 10.9 w 10 l 10
-  lay::migd_dev cap_cmim $cgate 21.9 10.9 w 10 l 10
+  lay::place cap_cmim $cbias 0.3 10.9 w 8 l 8
+  lay::place cap_cmim $cin 10.1 10.9 w 10 l 10
+  lay::place cap_cmim $cgate 21.9 10.9 w 10 l 10
 
   # midpoint: top plates of the input and gate capacitors onto the bias capacitor's bottom plate
-  lay::migd_fill m6 20.4 11.7 22.8 21.3
-  lay::migd_fill m6 10.9 8.2 12.7 11.9
-  lay::migd_fill m6 3.4 8.2 12.7 10.0
-  lay::migd_fill m5 3.0 8.0 9.5 10.9
-  lay::topvia [lay::migd_x 5.0] [expr {$oy + 9.1}]
-  lay::migd_cut 4 8.5 8.5
-  lay::migd_vw m4 8.5 4.7 8.5
-  lay::migd_cut 3 8.5 4.7
+  lay::fill m6 20.4 11.7 22.8 21.3
+  lay::fill m6 10.9 8.2 12.7 11.9
+  lay::fill m6 3.4 8.2 12.7 10.0
+  lay::fill m5 3.0 8.0 9.5 10.9
+  lay::topvia 5.0 9.1
+  lay::cut 4 8.5 8.5
+  lay::vwire m4 8.5 4.7 8.5
+  lay::cut 3 8.5 4.7
 
   # bias: top plate of the bias capacitor
-  lay::migd_fill m6 2.2 18.9 4.0 21.4
-  lay::migd_fill m5 2.2 20.4 3.52 21.02
-  lay::topvia [lay::migd_x 3.2] [expr {$oy + 20.71}]
-  lay::migd_cut 4 2.5 20.71
-  lay::migd_vw m4 2.5 5.3 20.71
-  lay::migd_cut 3 2.5 5.3
+  lay::fill m6 2.2 18.9 4.0 21.4
+  lay::fill m5 2.2 20.4 3.52 21.02
+  lay::topvia 3.2 20.71
+  lay::cut 4 2.5 20.71
+  lay::vwire m4 2.5 5.3 20.71
+  lay::cut 3 2.5 5.3
 
   # input plate; the gate plate sits on the column's gate trunk
-  lay::migd_stack 3 5 15.7 $inky
+  lay::stack 3 5 15.7 $inky
 
   # follower and sink: each strip and the gate pad drop on Metal2 to their track
   foreach {device x y l strips pad gate track} [list \
       $fol 0.5 5.9 20 {0.65 2.3 21.09 5.3} {9.9 6.38 10.3 7.0} {10.1 6.85} 4.7 \
       $sink 1.8 7.4 2 {1.95 5.3 4.39 0.5} {2.97 7.88 3.37 8.45} {3.17 8.3} 2.9] {
-    lay::migd_dev sg13_lv_nmos $device $x $y w 0.15 l $l {*}$thin
+    lay::place sg13_lv_nmos $device $x $y w 0.15 l $l {*}$thin
     foreach {xs ys} $strips {
-      lay::migd_fill m1 [expr {$xs - 0.13}] [expr {$y - 0.25}] [expr {$xs + 0.13}] [expr {$y + 0.3}]
-      lay::migd_cut 1 $xs [expr {$y - 0.15}]
-      lay::migd_vw m2 $xs $ys [expr {$y - 0.15}] 0.2
-      lay::migd_cut 2 $xs $ys
+      lay::fill m1 [expr {$xs - 0.13}] [expr {$y - 0.25}] [expr {$xs + 0.13}] [expr {$y + 0.3}]
+      lay::cut 1 $xs [expr {$y - 0.15}]
+      lay::vwire m2 $xs $ys [expr {$y - 0.15}] 0.2
+      lay::cut 2 $xs $ys
     }
-    lay::migd_fill m1 {*}$pad
+    lay::fill m1 {*}$pad
     lassign $gate xg yg
-    lay::migd_cut 1 $xg $yg
-    lay::migd_vw m2 $xg $track $yg 0.2
-    lay::migd_cut 2 $xg $track
+    lay::cut 1 $xg $yg
+    lay::vwire m2 $xg $track $yg 0.2
+    lay::cut 2 $xg $track
   }
 
   # bias reset
-  lay::migd_dev sg13_lv_nmos $rbias 5.4 7.4 w 0.3 l 0.13 topc 1 botc 0 conn_gates 0 viagate 0
-  lay::migd_fill m1 5.4 7.3 5.7 7.835
-  lay::migd_fill m1 5.91 7.3 6.21 7.835
-  lay::migd_vw m2 5.55 5.3 7.75 0.2
-  lay::migd_cut 2 5.55 5.3
-  lay::migd_vw m2 6.06 3.5 7.75 0.2
-  lay::migd_cut 2 6.06 3.5
-  lay::migd_fill m1 5.675 8.02 5.935 8.5
-  lay::migd_cut 1 5.805 8.45
-  lay::migd_hw m2 8.45 5.805 6.9 0.2
-  lay::migd_vw m2 6.9 1.1 8.45 0.2
-  lay::migd_cut 2 6.9 1.1
+  lay::place sg13_lv_nmos $rbias 5.4 7.4 w 0.3 l 0.13 topc 1 botc 0 conn_gates 0 viagate 0
+  lay::fill m1 5.4 7.3 5.7 7.835
+  lay::fill m1 5.91 7.3 6.21 7.835
+  lay::vwire m2 5.55 5.3 7.75 0.2
+  lay::cut 2 5.55 5.3
+  lay::vwire m2 6.06 3.5 7.75 0.2
+  lay::cut 2 6.06 3.5
+  lay::fill m1 5.675 8.02 5.935 8.5
+  lay::cut 1 5.805 8.45
+  lay::hwire m2 8.45 5.805 6.9 0.2
+  lay::vwire m2 6.9 1.1 8.45 0.2
+  lay::cut 2 6.9 1.1
 
   # midpoint reset
-  lay::migd_dev sg13_lv_nmos $rmid 7.6 7.4 w 2 l 0.13 topc 1 botc 0
-  lay::migd_vw m2 7.75 4.7 7.8 0.2
-  lay::migd_cut 2 7.75 4.7
-  lay::migd_vw m2 8.26 4.1 7.8 0.2
-  lay::migd_cut 2 8.26 4.1
-  lay::migd_hw m2 9.8 8.005 9.2 0.2
-  lay::migd_vw m2 9.2 1.1 9.8 0.2
-  lay::migd_cut 2 9.2 1.1
+  lay::place sg13_lv_nmos $rmid 7.6 7.4 w 2 l 0.13 topc 1 botc 0
+  lay::vwire m2 7.75 4.7 7.8 0.2
+  lay::cut 2 7.75 4.7
+  lay::vwire m2 8.26 4.1 7.8 0.2
+  lay::cut 2 8.26 4.1
+  lay::hwire m2 9.8 8.005 9.2 0.2
+  lay::vwire m2 9.2 1.1 9.8 0.2
+  lay::cut 2 9.2 1.1
 
   # transmission gate, NMOS
-  lay::migd_dev sg13_lv_nmos $tgn 16.5 7.5 w 1 l 0.13 topc 0 botc 1
-  lay::migd_vw m2 16.65 8.4 $inky 0.2
-  lay::migd_cut 2 16.65 $inky
-  lay::migd_vw m2 17.16 8.4 10.7 0.2
-  lay::migd_cut 2 17.16 10.7
-  lay::migd_vw m2 16.905 1.1 7.65 0.2
-  lay::migd_cut 2 16.905 1.1
+  lay::place sg13_lv_nmos $tgn 16.5 7.5 w 1 l 0.13 topc 0 botc 1
+  lay::vwire m2 16.65 8.4 $inky 0.2
+  lay::cut 2 16.65 $inky
+  lay::vwire m2 17.16 8.4 10.7 0.2
+  lay::cut 2 17.16 10.7
+  lay::vwire m2 16.905 1.1 7.65 0.2
+  lay::cut 2 16.905 1.1
 
   # Transmission gate, PMOS. It keeps both gate contacts (one-sided fails pSD.i); the upper,
   # unused one is lengthened to the Metal2 minimum area.
-  lay::migd_dev sg13_lv_pmos $tgp 18.0 7.3 w 1 l 0.13 guard 1
-  lay::migd_hw m2 8.85 18.97 18.55 0.2
-  lay::migd_vw m2 18.55 8.85 $inky 0.2
-  lay::migd_cut 2 18.55 $inky
-  lay::migd_hw m2 8.85 19.48 19.95 0.2
-  lay::migd_vw m2 19.95 8.85 10.7 0.2
-  lay::migd_cut 2 19.95 10.7
-  lay::migd_vw m2 19.225 1.7 8.13 0.2
-  lay::migd_cut 2 19.225 1.7
-  lay::migd_fill m2 19.125 9.425 19.325 10.3
-  lay::migd_fill m1 18.2 7.35 18.8 7.84
-  lay::migd_cut 1 18.5 7.5
-  lay::migd_vw m2 18.5 2.3 7.5 0.2
-  lay::migd_cut 2 18.5 2.3
+  lay::place sg13_lv_pmos $tgp 18.0 7.3 w 1 l 0.13 guard 1
+  lay::hwire m2 8.85 18.97 18.55 0.2
+  lay::vwire m2 18.55 8.85 $inky 0.2
+  lay::cut 2 18.55 $inky
+  lay::hwire m2 8.85 19.48 19.95 0.2
+  lay::vwire m2 19.95 8.85 10.7 0.2
+  lay::cut 2 19.95 10.7
+  lay::vwire m2 19.225 1.7 8.13 0.2
+  lay::cut 2 19.225 1.7
+  lay::fill m2 19.125 9.425 19.325 10.3
+  lay::fill m1 18.2 7.35 18.8 7.84
+  lay::cut 1 18.5 7.5
+  lay::vwire m2 18.5 2.3 7.5 0.2
+  lay::cut 2 18.5 2.3
 
   # PMOS pair in the midpoint well: D0 input, S1 midpoint, D2 gate node
-  lay::migd_dev sg13_lv_pmos $pair 22.3 8.2 w 0.5 l 4 nf 2 guard 1 conn_gates 1 viagate 0
-  lay::migd_vw m2 23.27 9.5 $inky 0.2
-  lay::migd_cut 2 23.27 $inky
-  lay::migd_vw m2 32.03 9.4 10.7 0.2
-  lay::migd_cut 2 32.03 10.7
-  lay::migd_fill m1 27.4 8.3 27.9 8.74
-  lay::migd_cut 1 27.65 8.45
-  lay::migd_vw m2 27.65 4.7 9.5 0.2
-  lay::migd_cut 2 27.65 4.7
-  lay::migd_fill m1 25.2 8.95 25.7 9.5
-  lay::migd_cut 1 25.45 9.3
-  lay::migd_vw m2 25.45 5.3 9.3 0.2
-  lay::migd_cut 2 25.45 5.3
+  lay::place sg13_lv_pmos $pair 22.3 8.2 w 0.5 l 4 nf 2 guard 1 conn_gates 1 viagate 0
+  lay::vwire m2 23.27 9.5 $inky 0.2
+  lay::cut 2 23.27 $inky
+  lay::vwire m2 32.03 9.4 10.7 0.2
+  lay::cut 2 32.03 10.7
+  lay::fill m1 27.4 8.3 27.9 8.74
+  lay::cut 1 27.65 8.45
+  lay::vwire m2 27.65 4.7 9.5 0.2
+  lay::cut 2 27.65 4.7
+  lay::fill m1 25.2 8.95 25.7 9.5
+  lay::cut 1 25.45 9.3
+  lay::vwire m2 25.45 5.3 9.3 0.2
+  lay::cut 2 25.45 5.3
 
   # gate node, above the reset switches, to the column trunk
-  lay::migd_hw m3 10.7 17.16 32.8
+  lay::hwire m3 10.7 17.16 32.8
 
   # tracks from the column trunks; midpoint and bias
   set ends {vss 4.39 rst_gate 16.905 rst_go 19.225 vdd 18.5 sink 3.17 brep 6.06 ref 8.26}
   set trunks [expr {$mirror ? $migd_right : $migd_left}]
   foreach {net y} $migd_track {
     set xt [expr {$mirror ? $ox + $migd_tw - [dict get $trunks $net] : [dict get $trunks $net] - $ox}]
-    lay::migd_hw m3 $y $xt [dict get $ends $net]
+    lay::hwire m3 $y $xt [dict get $ends $net]
   }
-  lay::migd_hw m3 4.7 7.75 27.65
-  lay::migd_hw m3 5.3 1.95 25.45
+  lay::hwire m3 4.7 7.75 27.65
+  lay::hwire m3 5.3 1.95 25.45
 
   # substrate tie
-  lay::migd_tie 0.5 0.25 30.0 0.55
-  lay::migd_stack 1 3 1.0 0.4
+  lay::tie 0.5 0.25 30.0 0.55
+  lay::stack 1 3 1.0 0.4
+
+  lay::origin {*}$section
 }
 # section migd end
 
@@ -1867,10 +1835,8 @@ if {[catch {
     lay::origin 0 0
     lay::section_$section
     set n 0
-    set seen {}
     foreach e $lay::exits {
       lassign $e net x y
-      lay::origin 0 0
       lay::pin $net m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] [incr n]
     }
     lay::write ddta_$section

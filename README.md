@@ -231,7 +231,7 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: ddta, dac6, adac3, bias, cmp, rstseq |
-| layout/ | the ddta's Magic script, our rule script, the section cutter and the layout plot |
+| layout/ | the ddta's Magic script, our rule script, the section cutter and its configuration, the corners of the drawn cell, the layout plot |
 | netlist/ | shadow_bpf and digshade, hand-written SPICE above the leaf cells |
 | rtl/ | the calibration FSM and its d_cosim view |
 | bench/ | ngspice benches and the measurement scripts they call |
