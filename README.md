@@ -120,8 +120,8 @@ cell at every corner, the TA's gm at TA1's calibrated ISET of 0.8 uA with w forc
 layout/rules.py measures two of the kit's rules ourselves on the GDS: every part of an N+ area outside a
 well within 20 um of a substrate tie (LU.b), and the spacing beside wide metal. The planted layout fault
 (tests/faults/reset_tie_dropped.patch) leaves out the substrate tie under the reset section's NMOS row,
-and signoff's fault check finds it as LU.b in the kit's DRC. The table comes from the clean-clone CI run
-of commit 19fde12.
+and signoff's fault check finds it as LU.b in the kit's DRC. The table comes from the clean-clone CI runs
+of commits 19fde12 and a29a959, which agree.
 
 | check or row | limit | figure | state |
 |---|---|---|---|
@@ -136,7 +136,7 @@ to 119.5 units against the 82.5 units of the typical code, and the MIM caps are 
 and 10% low at slow_cold, which gives 4.2 to 7.3 uS around the typical 5.5 uS. The extracted figures
 agree with the schematic's (5.50, 6.35 and 4.99 uS) within 0.2%.
 
-The extraction in that run gives 2,593 fF of wiring capacitance. Each MIGD gate carries about 90 fF of it (dda_g1
+The extraction in those runs gives 2,593 fF of wiring capacitance. Each MIGD gate carries about 90 fF of it (dda_g1
 90.6 fF, dda_g2 89.6 fF), against the 5 fF that the schematic's estimate puts there, so the two gates
 stay matched but lose about 4% of their coupling to the inputs. The benches of the filter still run on
 the schematic ddta; putting the extracted cell into them is the next step.
@@ -146,9 +146,9 @@ the schematic ddta; putting the extracted cell into them is the next step.
 The figures below come from one clean-clone CI run (`.ci/run`) of commit a898f7c (2026-12-25, 21.5
 minutes on 8 cores, SIGNOFF FAIL only because one dda_loop mismatch sample lost its continuation seed),
 on schematics. The next commit, 58bf1ef, lets the continuation keep its last converged step. The
-clean-clone CI runs of commit f33fa62 (22.1 minutes on 8 cores, SIGNOFF OPEN) and of commit 19fde12,
-which adds the drawn ddta (27 minutes on 8 cores, SIGNOFF PASS for ddta and SIGNOFF OPEN for
-digshade), gave the same figures, with dda_phase_margin_mismatch at 71.4 to 74.3 deg on all five
+clean-clone CI runs of commit f33fa62 (22.1 minutes on 8 cores, SIGNOFF OPEN), of commit 19fde12,
+which adds the drawn ddta (27 minutes), and of commit a29a959 (29.3 minutes on 8 cores, SIGNOFF PASS
+for ddta and SIGNOFF OPEN for digshade) gave the same figures, with dda_phase_margin_mismatch at 71.4 to 74.3 deg on all five
 samples. The ddta is drawn and signed off by itself (Layout of the MI-DDTA), but no bench of the whole
 circuit simulates its extracted netlist yet, so every figure below is from the schematic. Unmet rows
 are listed with their reasons in `signoff/pending`.
