@@ -91,9 +91,9 @@ Second review
    * - R2-2
      - Q, noise and phase margin can be signed off on schematics although the rows ask for extracted MI-DDTAs.
      - major
-     - None yet: the ddta is not drawn. Until it is, the three rows run on the schematic and the pending entry ddta_layout says so.
+     - None yet: the ddta is drawn, but the filter and dda_loop benches still run its schematic.
      - Pending list.
-     - Still open and listed.
+     - With the extracted netlist in all four instances, outside the project's benches, Q fails at tt and fast_hot. Pending (q_calibrated, ddta_layout).
    * - R2-3
      - At A2 code 7, 85 C, high capacitance and high rppd the search saturates at code 63 and f0 ends 5 to 6% low.
      - major

@@ -4,8 +4,10 @@ Digshade is a 250 kHz low-IF channel-select bandpass for a sub-GHz narrowband Io
 It is a voltage-mode shadow filter of four multiple-input differential difference transconductance
 amplifiers (MI-DDTA) after "Shadow Filters Using Multiple-Input Differential Difference Transconductance
 Amplifiers" (Kumngern, Khateb, Kulej, Sensors 2023, section 2.2, second filter). After reset it tunes its
-own centre frequency against a 250 kHz reference tone, so every die lands within 3% of 250 kHz with no
-tester. It runs from one 0.9 to 1.1 V supply (1.0 V nominal) over -20 to 85 C.
+own centre frequency against a 250 kHz reference tone, so every die lands within 3% of 250 kHz, with no
+tester, at the temperature, supply and bias at which it calibrated. It runs from one 0.9 to 1.1 V supply
+(1.0 V nominal) over -20 to 85 C, and it must be reset again once the temperature has moved
+(Calibration).
 
 ```
                    a1[2:0] (through the FSM)   a2[2:0]
@@ -34,18 +36,31 @@ stay put while f0 moves. A1 and A2 are 3-bit pin codes (0.05 and 0.025 per step)
 
 ## Calibration
 
-The bench (or the receiver) feeds a 250 kHz tone of 20 mVpp through 1 kOhm into vin, with a clock whose
-rising edge sits on the tone's rising zero crossing. At f0 the bandpass output bp is in phase with its
-input. The SAR FSM tries each DAC bit MSB first, waits ten reference periods for the biquad to settle, and
-keeps the bit when the majority of the comparator's last three decisions says f0 is still below the tone.
-After the LSB it switches on the half-unit cell `rnd`, which centres the one-LSB residual, and raises DONE
-about 246 us after reset release.
+The bench (or the receiver) feeds a 250 kHz tone of 20 mVpp through 1 kOhm into vin, with a 250 kHz
+clock of 50% duty cycle whose rising edge sits on the tone's rising zero crossing and whose falling edge
+sits on its falling zero crossing. At f0 the bandpass output bp is in phase with its input. The SAR FSM
+tries each DAC bit MSB first, waits ten reference periods for the biquad to settle, and keeps the bit
+when the majority of the comparator's last three decisions says f0 is still below the tone. After the
+LSB it switches on the half-unit cell `rnd`, which centres the one-LSB residual, and raises DONE about
+246 us after reset release.
+
+The FSM calibrates once after reset and then holds its code until the next reset, so f0 is within 3%
+only at the temperature, supply and bias at which the calibration ran. A held code misses 3% over the
+temperature range, and f0 also follows the current into ibias, since each TA's gm follows its ISET.
+The receiver must pulse rst_n again once the temperature has moved, which costs one calibration of
+about 250 us.
 
 The comparator does not compare bp with mid-rail. It holds bp on a MIM capacitor at each falling clock
 edge and compares the live bp with that held value at the next rising edge. The difference is
 2 A sin(phi), twice the signal of a mid-rail comparison, and any DC at bp cancels. This matters because
 bp's DC is vcm less TA2's input offset (1 to 2 mV sigma), which against mid-rail alone would cost about
 2.5% of f0 at a tone the TAs can take linearly.
+
+Because bp is held at the falling edge, the clock's duty cycle D sets the decision threshold. The held
+and live samples are equal where bp leads the tone by 180 deg x (0.5 - D), so a clock off 50% moves
+the calibrated f0, and a short high time puts it above the tone. Near f0, bp's phase is 2Q times the
+relative detuning, so at Q 5 each degree of lead costs about 0.17% of f0 (hand calculation). A clock
+of 40% duty puts the threshold at 18 deg, about 3.1%, which alone misses the 3% limit.
 
 While reset holds, switches in each MI-DDTA join every MIGD gate to its three inputs, tie the element
 midpoints and the integrator nodes to vcm, set the element-bias nodes from a copy of their follower and
@@ -139,7 +154,11 @@ agree with the schematic's (5.50, 6.35 and 4.99 uS) within 0.2%.
 The extraction in those runs gives 2,593 fF of wiring capacitance. Each MIGD gate carries about 90 fF of it (dda_g1
 90.6 fF, dda_g2 89.6 fF), against the 5 fF that the schematic's estimate puts there, so the two gates
 stay matched but lose about 4% of their coupling to the inputs. The benches of the filter still run on
-the schematic ddta; putting the extracted cell into them is the next step.
+the schematic ddta. With the extracted netlist in all four instances (a calibration from a supply ramp
+and an AC run at its final code, with the benches' tone, bias and loads, made once outside the
+project's benches), Q falls below the specification's 4.25 at tt and fast_hot and holds at slow_cold.
+q_calibrated therefore fails on the extracted MI-DDTAs at tt and fast_hot and is met only on the
+schematic.
 
 ## Results
 
@@ -169,7 +188,7 @@ Every bench still fails a run whose log shows ngspice's transient-op fallback.
 | done_time | 300 us | 246 us at every corner | met |
 | supply_current | 60 uA, tt | 53.5 uA | met |
 | dac_dnl | 0.5 LSB, mean + 3 sigma of 40 samples, slow_cold | 0.366 LSB | met |
-| q_calibrated | 4.25 to 5.75, every corner | 5.07 (tt), 5.33 (slow_cold), 4.61 (fast_hot) | met on the schematic; the row asks for extracted MI-DDTAs |
+| q_calibrated | 4.25 to 5.75, every corner | 5.07 (tt), 5.33 (slow_cold), 4.61 (fast_hot) on the schematic | met on the schematic only; fails at tt and fast_hot on the extracted MI-DDTAs that the row asks for (Layout of the MI-DDTA) |
 | input_noise | 250 uVrms, tt | 216.3 uVrms | met on the schematic; the row asks for extracted MI-DDTAs |
 | dda_phase_margin | 55 deg, every corner | 72.6 (tt), 58.5 (slow_cold, DDTA2), 79.9 deg (fast_hot) | met on the schematic; the row asks for the extracted DDA |
 | startup | 20 us | 11.6 us (tt), 18.0 us (slow_cold), 18.4 us (fast_hot) | met on the schematic |
@@ -190,8 +209,10 @@ The project's own rows from the same run:
 | cmp_decisions | 0 wrong decisions | 0 at every corner | met |
 | cmp_offset | 2 mV, 3 sigma of 5 samples | 1.55 mV | met |
 
-The DAC has 56 fixed units, so the calibrated codes are 26 (tt), 8 (slow_cold) and 44 (fast_hot), and
-fast_hot with A2 code 7 lands on code 51 (Design failures, "DAC range at A2 code 7").
+The DAC has 56 fixed units, so the calibrated codes on the schematic are 26 (tt), 8 (slow_cold) and 44
+(fast_hot), and fast_hot with A2 code 7 lands on code 51 (Design failures, "DAC range at A2 code 7").
+The wiring capacitance of the drawn cell lowers f0, so in the run with the extracted MI-DDTAs
+(Layout of the MI-DDTA) the calibration ends on higher codes at every corner.
 
 Supply current by block at tt with the calibrated code 25 and the half unit on, the clock parked and
 no tone (the supply_split bench at tt on commit 58bf1ef, mean over 80 to 100 us):
@@ -213,6 +234,9 @@ no tone (the supply_split bench at tt on commit 58bf1ef, mean over 80 to 100 us)
 | total | 53.05 uA |
 
 ## Using it
+
+Every figure here holds with 0.5 pF on each of bp, lp and hp, the load that every bench puts there for
+the next stage. Q rises with a heavier load.
 
 Two commands do all the set-up on a fresh machine of the project's kind (Debian with ngspice 45, xschem,
 Icarus Verilog 13 and the IHP SG13G2 kit under `PDK_ROOT`):
