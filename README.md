@@ -166,8 +166,9 @@ The figures below come from one clean-clone CI run (`.ci/run`) of commit a898f7c
 minutes on 8 cores, SIGNOFF FAIL only because one dda_loop mismatch sample lost its continuation seed),
 on schematics. The next commit, 58bf1ef, lets the continuation keep its last converged step. The
 clean-clone CI runs of commit f33fa62 (22.1 minutes on 8 cores, SIGNOFF OPEN), of commit 19fde12,
-which adds the drawn ddta (27 minutes), and of commit a29a959 (29.3 minutes on 8 cores, SIGNOFF PASS
-for ddta and SIGNOFF OPEN for digshade) gave the same figures, with dda_phase_margin_mismatch at 71.4 to 74.3 deg on all five
+which adds the drawn ddta (27 minutes), of commit a29a959 (29.3 minutes on 8 cores, SIGNOFF PASS for
+ddta and SIGNOFF OPEN for digshade) and of commit 2472a3d, which changed only documents (29.9 minutes
+on 8 cores, the same verdicts), gave the same figures, with dda_phase_margin_mismatch at 71.4 to 74.3 deg on all five
 samples. The ddta is drawn and signed off by itself (Layout of the MI-DDTA), but no bench of the whole
 circuit simulates its extracted netlist yet, so every figure below is from the schematic. Unmet rows
 are listed with their reasons in `signoff/pending`.
